@@ -1,0 +1,35 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/anidi.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
+CORNER ?= tt
+
+.PHONY: all cosim tables test check signoff dc clean
+
+all: cosim
+
+cosim: build/cosim/anidi_cosim.so
+
+# vlnggen names the library after the first .v argument
+build/cosim/anidi_cosim.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
+
+tables:
+	$(PYTHON) -m anidi.tables
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+check: test signoff
+
+signoff: cosim
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+dc: cosim
+	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0
+
+clean:
+	rm -rf build

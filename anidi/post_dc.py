@@ -1,0 +1,46 @@
+import sys
+
+import numpy as np
+
+from anidi import bench, codes, measure
+
+WARM_UP, REPEAT, SWEEP = 0, (1, 6), [2, 3, 4, 5, 7, 8, 9, 10]
+UNDER, OVER = 11, 12
+LSB_PER_VOLT = 1024 / 2.4
+
+
+def main():
+    folder = bench.run_folder()
+    inputs, raw, dither, _ = bench.conversions(folder / "conversions.txt", expected=13)
+    weights, dither_weights = bench.array_weights(folder)
+    values = codes.reconstruct(raw, dither, weights, dither_weights)
+
+    error, slope, _, _ = measure.endpoint_fit(inputs[SWEEP], values[SWEEP])
+    bench.figure("code_error_lsb", abs(error))
+    bench.figure("front_end_gain", slope / LSB_PER_VOLT)
+    bench.figure("range_vpp", (codes.FULL_SCALE + 1) / slope)
+    bench.figure("lsb_array_lsb", 32 * weights[:5].sum() / weights[5])
+    bench.figure("code_low", values[SWEEP[0]])
+    bench.figure("code_high", values[SWEEP[-1]])
+
+    # one input at two dithers: the raw codes move by the dither, the codes do not
+    first, second = REPEAT
+    ideal, ideal_dither = codes.ideal_weights()
+    for frame in REPEAT:
+        print(f"input {inputs[frame]:.4f} V, dither {int(dither[frame] @ [1, 2, 4])}: "
+              f"raw {int(raw[frame] @ ideal)}, code {values[frame]:.2f}")
+    shift = (raw[second] - raw[first]) @ weights
+    bench.figure("dither_shift_lsb", shift)
+    bench.figure("dither_expected_lsb", (dither[second] - dither[first]) @ dither_weights)
+
+    bench.figure("overrange_low_raw", raw[UNDER] @ ideal)
+    bench.figure("overrange_high_raw", raw[OVER] @ ideal)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, ValueError) as problem:
+        print(f"dc: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,43 @@
+* reads the input, decisions and dither of each conversion into conversions.txt
+.control
+let input = vector(frames)
+let rawword = vector(frames) * 0
+let ditherword = vector(frames) * 0
+let sampled = vector(frames)
+let index = vector(frames)
+let k = 0
+while k lt frames
+  let edge = k + 1
+  meas tran tvalid when v(valid)=$&half rise=$&edge
+  let window = tvalid - 900n
+  meas tran tsample when v(xadc.sample)=$&half fall=1 td=$&window
+  let tread = tvalid + 20n
+  meas tran vp find v(vinp) at=$&tsample
+  meas tran vn find v(vinn) at=$&tsample
+  let input[k] = vp - vn
+  let sampled[k] = tsample
+  let bit = 0
+  let weight = 1
+  while bit lt 11
+    meas tran level find v(raw$&bit) at=$&tread
+    let rawword[k] = rawword[k] + (level gt half) * weight
+    if bit lt 3
+      meas tran level find v(dither$&bit) at=$&tread
+      let ditherword[k] = ditherword[k] + (level gt half) * weight
+    end
+    let weight = weight * 2
+    let bit = bit + 1
+  end
+  let k = k + 1
+end
+setplot new
+let frame = tran1.index
+let input = tran1.input
+let instant = tran1.sampled
+let raw = tran1.rawword
+let dither = tran1.ditherword
+set wr_vecnames
+set wr_singlescale
+wrdata conversions.txt input raw dither instant
+quit
+.endc

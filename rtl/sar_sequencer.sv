@@ -1,0 +1,117 @@
+module sar_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        decision,
+    input  logic [2:0]  dither,
+    output logic [10:0] trial_p,
+    output logic [10:0] trial_n,
+    output logic        sample,
+    output logic        sample_b,
+    output logic        compare_en,
+    output logic        valid,
+    output logic [10:0] raw,
+    output logic [2:0]  raw_dither,
+    output logic        lfsr_step
+);
+
+  localparam logic [3:0] LOAD = 4'd0;
+  localparam logic [3:0] TRACK = 4'd1;
+  localparam logic [3:0] HOLD = 4'd3;
+  localparam logic [3:0] SLOT = 4'd4;
+  localparam logic [3:0] LAST = 4'd15;
+
+  // trial of the first decision: d10 with half its redundancy (d5) as offset
+  localparam logic [10:0] MIDSCALE = 11'b100_0010_0000;
+
+  logic [3:0]  edge_index;
+  logic [3:0]  next_index;
+  logic [10:0] bits;
+  logic        tracking;
+  logic        sample_reg;
+  logic        compare_reg;
+  logic        halted;
+  logic        pd_meta;
+
+  // power-down (and reset) halts at once; release takes two falling edges
+  logic force_halt;
+  assign force_halt = pd | ~rst_n;
+
+  always_ff @(negedge clk or posedge force_halt) begin
+    if (force_halt) begin
+      pd_meta <= 1'b1;
+      halted  <= 1'b1;
+    end else begin
+      pd_meta <= 1'b0;
+      halted  <= pd_meta;
+    end
+  end
+
+  assign next_index = edge_index + 4'd1;
+  assign sample     = sample_reg & ~halted;
+  assign sample_b   = ~sample;
+  assign compare_en = compare_reg & ~halted;
+  assign lfsr_step  = ~halted & (next_index == LAST);
+
+  // the N array is the complement of the undithered P array
+  assign trial_p = bits;
+  assign trial_n = ~{bits[10:3], tracking ? 3'b000 : bits[2:0]};
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      edge_index  <= LAST;
+      bits        <= MIDSCALE;
+      tracking    <= 1'b0;
+      sample_reg  <= 1'b0;
+      compare_reg <= 1'b0;
+      valid       <= 1'b0;
+      raw         <= '0;
+      raw_dither  <= '0;
+    end else if (halted) begin
+      // the frame is dropped and the bottom plates stay where they stand
+      edge_index  <= LAST;
+      sample_reg  <= 1'b0;
+      compare_reg <= 1'b0;
+      valid       <= 1'b0;
+    end else begin
+      edge_index <= edge_index + 4'd1;
+      valid      <= 1'b0;
+
+      // the array moves to its sampling state while the top and LSB nodes still float
+      case (next_index)
+        LOAD: begin
+          bits       <= MIDSCALE | {8'b0, dither};
+          tracking   <= 1'b1;
+          raw_dither <= dither;
+        end
+        TRACK: sample_reg <= 1'b1;
+        HOLD: sample_reg <= 1'b0;
+        SLOT: begin
+          bits[2:0]   <= 3'b000;
+          tracking    <= 1'b0;
+          compare_reg <= 1'b1;
+        end
+        LAST: begin
+          bits[0]     <= decision;
+          compare_reg <= 1'b0;
+          valid       <= 1'b1;
+          raw         <= {bits[10:1], decision};
+        end
+
+        // d10 to d1 decided, the next bit tried; d5 then d4 carry the MSB offsets
+        default: begin
+          if (next_index >= 4'd5) begin
+            bits[4'd15 - next_index] <= decision;
+            bits[4'd14 - next_index] <= 1'b1;
+          end
+          if (next_index == 4'd5) begin
+            bits[5] <= 1'b0;
+            bits[4] <= 1'b1;
+          end
+          if (next_index == 4'd9) bits[4] <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+endmodule
