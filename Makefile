@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: all cosim tables test check signoff dc clean
 
-all: cosim
+all: cosim tables
 
 cosim: build/cosim/anidi_cosim.so
 
@@ -23,13 +23,14 @@ tables:
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-check: test signoff
+check: all test signoff
 
 signoff: cosim
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 dc: cosim
 	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0
+	cat build/signoff/anidi.sim.dc/spec/dc/$(CORNER)/post.log
 
 clean:
 	rm -rf build

@@ -14,6 +14,11 @@ def main():
     inputs, raw, dither, _ = bench.conversions(folder / "conversions.txt", expected=13)
     weights, dither_weights = bench.array_weights(folder)
     values = codes.reconstruct(raw, dither, weights, dither_weights)
+    ideal, _ = codes.ideal_weights()
+    print("frame  input (V)  raw  dither  code (LSB)")
+    for frame in range(len(values)):
+        print(f"{frame:5d}  {inputs[frame]:9.4f}  {int(raw[frame] @ ideal):4d}  "
+              f"{int(dither[frame] @ [1, 2, 4]):6d}  {values[frame]:10.2f}")
 
     error, slope, _, _ = measure.endpoint_fit(inputs[SWEEP], values[SWEEP])
     bench.figure("code_error_lsb", abs(error))
@@ -25,7 +30,6 @@ def main():
 
     # one input at two dithers: the raw codes move by the dither, the codes do not
     first, second = REPEAT
-    ideal, ideal_dither = codes.ideal_weights()
     for frame in REPEAT:
         print(f"input {inputs[frame]:.4f} V, dither {int(dither[frame] @ [1, 2, 4])}: "
               f"raw {int(raw[frame] @ ideal)}, code {values[frame]:.2f}")

@@ -18,6 +18,33 @@ Power-down leakage
 Latch undershoot
    qb dipped to -0.105 V at ss_cold when q and the comparator output fell together into a lightly loaded node. The 2 fF wire estimate on q and qb keeps the dip at -0.077 V.
 
+Sampling switch and LSB reset
+-----------------------------
+
+Bottom-plate undershoot
+   In the textbook bootstrap (a boosted NMOS from the input to the capacitor's bottom plate, which sample_b grounds in hold), the bottom plate fell to -0.27 V at turn-on, because the gate drew charge from the floating stack before the input device conducted. The bottom plate now stays grounded until a delayed copy of sample has risen.
+
+Signal-dependent hold step
+   The same circuit gave a 4.5 mV differential hold step with 1 mV of nonlinearity, since grounding the bottom plate dragged the input pin through the still-conducting boosted device while the main switch turned off. A plain transmission gate now joins the bottom plate to the input. It opens on a logic edge before the plate drops, and the hold step is 1.8 mV with 0.18 mV of nonlinearity at tt.
+
+Cascode overstress
+   The gate pull-down cascode saw 1.92 V between gate and midpoint at ss_cold, because a cascode gated by VDDA cannot hold its midpoint near 1 V while the switch gate sits 1.45 V above the input. The stack is dropped first now, and the gate is pulled toward the bottom plate, so the cascode sees at most the boost voltage.
+
+Delay node above the rail
+   A weak long-channel inverter in the delay chain was pushed to 2.18 V by the gate stack it drives. It is a normal inverter loaded with a 10 fF MIM now.
+
+Turn-off timing
+   Releasing the connect PMOS early dragged the input up, and releasing it late dragged it down. The sequence above does not depend on that timing.
+
+LSB reset at ss_cold
+   A 1 / 0.25 um PMOS left lsb_p up to 330 mV short of VREF after tracking at ss_cold, since it has only 1.2 V of drive with reverse body bias at -40 C. It is 2 / 0.15 um now. Its gate is reverse-biased during conversion, so leakage stays low.
+
+LSB reset well
+   With the PMOS well on VREF, its drain junction was forward-biased when lsb_p reached 1.46 V, and lsb_p drifted 1.1 mV at ff_hot. The well is on VDDA.
+
+Boosted devices at the sample edge (open)
+   At ff_hot, on_gate to gate of the connect PMOS reaches 1.90 V, 11 to 15 mV above VDDA, for about 30 ps at the rising edge of sample, from edge coupling. In track the largest voltage across a boosted channel is 1.59 V. The stress limit of the boosted devices is checked again with the corners.
+
 Array and reference drivers
 ---------------------------
 

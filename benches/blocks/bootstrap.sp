@@ -1,4 +1,4 @@
-block bench: bootstrapped sampling switches and lsb reset
+bootstrapped sampling switches and lsb reset, block bench
 
 * supply and reference through the package
 vsupply supply_pin 0 {vdd}
@@ -65,11 +65,19 @@ vmeter_sample meter_sample 0 pwl(0 0 500n 0 500.2n {vdd} 2500n {vdd} 2500.2n 0)
 xprobe mid mid probe_top 0 auxiliary 0 bootstrap_switch
 vprobe probe_top 0 pwl(0 0.5 300n 0.5 350n 0.7 400n 0.5)
 
+* lsb node capacitance meter, an lsb reset in conversion with both nodes ramped the same way
+xlsbprobe probe_lsbp probe_lsbn 0 auxiliary probe_reference auxiliary 0 lsb_reset
+vprobe_reference probe_reference 0 {vref}
+vprobe_lsbp probe_lsbp 0 pwl(0 1.1 300n 1.1 350n 1.3 400n 1.1)
+vprobe_lsbn probe_lsbn 0 pwl(0 0.5 300n 0.5 350n 0.7 400n 0.5)
+
 .control
 save v(sample) v(sourcep) v(sourcen) v(inp) v(inn) v(topp) v(topn) v(vdda) v(vref) v(lsbp) v(lsbn)
-save v(supply_pin) i(vsupply) i(vreference) i(vmeter_top) i(vprobe) v(meter_in)
+save v(supply_pin) i(vsupply) i(vreference) i(vmeter_top) i(vprobe) i(vprobe_lsbp) i(vprobe_lsbn) v(meter_in)
 save v(xswitchp.gate) v(xswitchp.cap_top) v(xswitchp.cap_bottom) v(xswitchp.on_gate) v(xswitchp.clamp)
 save v(xswitchn.gate) v(xswitchn.cap_top) v(xswitchn.cap_bottom) v(xswitchn.on_gate) v(xswitchn.clamp)
+* the hold step is a few mV on a 1.2 V plate, and the default reltol moves it by 0.3 mV
+option reltol=1e-5
 tran 10n 105500n
 
 let top = v(topp)-v(topn)
@@ -82,7 +90,7 @@ meas tran error5 find error at=105287.5n
 let track_error_mv = 1000*max(abs(error1), max(abs(error2), abs(error5)))
 echo "track_error_mv = $&track_error_mv"
 
-* hold step at +90%, -90%, -100% and mid-scale
+* hold step at +90%, -90%, -100% and mid-scale, and its departure from a line through +-90%
 meas tran before1 find top at=1287.5n
 meas tran after1 find top at=1317.5n
 meas tran before2 find top at=2287.5n
@@ -97,8 +105,12 @@ let step3 = after3-before3
 let step4 = after4-before4
 let hold_step_mv = 1000*max(max(abs(step1), abs(step2)), max(abs(step3), abs(step4)))
 let hold_step_spread_mv = 1000*(max(max(step1, step2), max(step3, step4))-min(min(step1, step2), min(step3, step4)))
+let slope = (step1-step2)/2.16
+let offset = (step1+step2)/2
+let hold_step_nonlinearity_mv = 1000*max(abs(step4-offset), abs(step3-offset+1.2*slope))
 echo "hold_step_mv = $&hold_step_mv"
 echo "hold_step_spread_mv = $&hold_step_spread_mv"
+echo "hold_step_nonlinearity_mv = $&hold_step_nonlinearity_mv"
 
 * feedthrough of the 1.2 V swing, then droop over the conversion
 meas tran held find top at=3382.5n
@@ -112,29 +124,15 @@ echo "hold_droop_lsb = $&hold_droop_lsb"
 * largest voltage between two channel terminals of a boosted device, both sides
 define most(a, b) (a+b+abs(a-b))/2
 define stress(d, g, s) vecmax(most(most(abs(d-g), abs(g-s)), abs(d-s)))
-let gp = v(xswitchp.gate)
-let cp = v(xswitchp.cap_top)
-let bp = v(xswitchp.cap_bottom)
-let op = v(xswitchp.on_gate)
-let kp = v(xswitchp.clamp)
-let gn = v(xswitchn.gate)
-let cn = v(xswitchn.cap_top)
-let bn = v(xswitchn.cap_bottom)
-let onn = v(xswitchn.on_gate)
-let kn = v(xswitchn.clamp)
 let rail = v(vdda)
-let clock = v(sample)
-let stress_main = max(stress(v(topp), gp, v(inp)), stress(v(topn), gn, v(inn)))
-let stress_input = max(stress(bp, gp, v(inp)), stress(bn, gn, v(inn)))
-let stress_connect = max(stress(gp, op, cp), stress(gn, onn, cn))
-let stress_charge = max(stress(cp, gp, rail), stress(cn, gn, rail))
-let stress_follow = max(stress(op, gp, bp), stress(onn, gn, bn))
-let stress_protect = max(stress(gp, rail, kp), stress(gn, rail, kn))
-let stress_start = max(stress(op, clock, bp), stress(onn, clock, bn))
-let stress_release = max(stress(op, clock, rail), stress(onn, clock, rail))
+let stress_main = max(stress(v(topp), v(xswitchp.gate), v(inp)), stress(v(topn), v(xswitchn.gate), v(inn)))
+let stress_charge = max(stress(v(xswitchp.cap_top), v(xswitchp.gate), rail), stress(v(xswitchn.cap_top), v(xswitchn.gate), rail))
+let stress_connect = max(stress(v(xswitchp.gate), v(xswitchp.on_gate), v(xswitchp.cap_top)), stress(v(xswitchn.gate), v(xswitchn.on_gate), v(xswitchn.cap_top)))
+let stress_follow = max(stress(v(xswitchp.on_gate), v(xswitchp.gate), v(xswitchp.cap_bottom)), stress(v(xswitchn.on_gate), v(xswitchn.gate), v(xswitchn.cap_bottom)))
+let stress_protect = max(stress(v(xswitchp.gate), rail, v(xswitchp.clamp)), stress(v(xswitchn.gate), rail, v(xswitchn.clamp)))
 let max_channel_v = 0
 set worst_device = none
-foreach device main input connect charge follow protect start release
+foreach device main charge connect follow protect
   let candidate = stress_$device
   if candidate > max_channel_v
     let max_channel_v = candidate
@@ -149,6 +147,12 @@ meas tran rising avg i(vprobe) from=310n to=340n
 meas tran falling avg i(vprobe) from=360n to=390n
 let c_top_ff = 1e15*(falling-rising)/2/4e6
 echo "c_top_ff = $&c_top_ff"
+meas tran rising_lsbp avg i(vprobe_lsbp) from=310n to=340n
+meas tran falling_lsbp avg i(vprobe_lsbp) from=360n to=390n
+meas tran rising_lsbn avg i(vprobe_lsbn) from=310n to=340n
+meas tran falling_lsbn avg i(vprobe_lsbn) from=360n to=390n
+let c_lsb_ff = 1e15*max(falling_lsbp-rising_lsbp, falling_lsbn-rising_lsbn)/2/4e6
+echo "c_lsb_ff = $&c_lsb_ff"
 
 * on-resistance over the input range
 let ron = 0.01/abs(i(vmeter_top))
@@ -167,13 +171,13 @@ foreach cycle 1 2 3 4 105
 end
 foreach cycle 0 1 2 3
   meas tran startp find v(lsbp) at={$cycle}387.5n
-  meas tran endp find v(lsbp) at={$cycle}1087.5n
+  meas tran endp find v(lsbp) at={$cycle}987.5n
   meas tran startn find v(lsbn) at={$cycle}387.5n
-  meas tran endn find v(lsbn) at={$cycle}1087.5n
+  meas tran endn find v(lsbn) at={$cycle}987.5n
   let lsb_leak = max(lsb_leak, max(abs(endp-startp), abs(endn-startn)))
 end
 let lsb_reset_error_mv = 1000*lsb_reset_error
-let lsb_leak_mv = 1000*lsb_leak*0.8/0.7
+let lsb_leak_mv = 1000*lsb_leak*0.8/0.6
 echo "lsb_reset_error_mv = $&lsb_reset_error_mv"
 echo "lsb_leak_mv = $&lsb_leak_mv"
 

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the specification and the plan, and a second set of cases was raised later from the plan alone. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state. Rows S1 to S4 come from the second set. Rows D1 and D2 are faults that simulation of the first converter found in the plan.
+
+"Schematic" figures come from ``signoff run signoff/anidi.toml`` in CI. Rows whose part is not built yet are in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and state
+   * - R1
+     - Dither loaded into a capacitor that keeps its sampled state never reaches the residue. A d1 dither lost the d1 step and biased every MSB estimate by 2 LSB.
+     - Serious
+     - A slot after the switches open clears the dither capacitors before the first comparison.
+     - dc bench, one input at two dithers. It prints ``dither_shift_lsb`` against ``dither_expected_lsb``. The model case of a planted 0.6 LSB d10 error is not built yet.
+   * - R2
+     - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
+     - Serious
+     - Sampling at code 512 (d10 and d5). DOUT saturation comes with the output adder.
+     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation is not built yet.
+   * - R3
+     - A set-and-test trial recovers errors of one sign only, so an unsettled trial was fatal.
+     - Serious
+     - Each MSB trial carries half its redundancy as an offset (d5 for d10, d4 for d9 to d6).
+     - The sequencer testbench converts a ramp with an ideal array. The model case of +12 and -12 LSB decision errors at d9 is not built yet.
+   * - R4
+     - DC inputs near a transition corrupt the histogram estimator.
+     - Serious
+     - Flatness bins, saturating counters, clamped and leaky updates, three-bit dither. See *Calibration and model*.
+     - Not built yet (estimator, model and logic bench).
+   * - R5
+     - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
+     - Serious
+     - DOUT with two fractional bits, leaky updates, the model prints SNDR before and after calibration.
+     - Not built yet (model row at the measured comparator noise, and a run at 0.5 mV).
+   * - R6
+     - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
+     - Serious
+     - Power-down freezes the bottom plates.
+     - wakeup bench prints the extremes of top_p, top_n, lsb_p and lsb_n through power-down at every corner. They stay between 0.56 and 0.71 V (schematic).
+   * - R7
+     - Power-down at a frame boundary with a clock that stops never entered power-down.
+     - Serious
+     - PD acts at once and drops the frame. Release is synchronised and starts a full frame.
+     - wakeup bench (PD mid-frame, clock stopped two periods later, input stepped from -90% to +90%). Met at every corner on the schematic.
+   * - R8
+     - The model had no front-end gain, so model agreement was out of reach.
+     - Serious
+     - The model takes its gain and offset from a block run at each corner.
+     - dc bench prints ``front_end_gain`` at every corner. The agreement row waits for the model.
+   * - R9
+     - The CPU budget left out mismatch samples and fault reruns.
+     - Serious
+     - One conversion was measured first, and benches hold the fewest conversions that their figures need.
+     - README records the CPU time of one conversion and the wall time of CI.
+   * - R10
+     - The convergence stretch row cannot be met for d10 with a -1 dBFS sine.
+     - Minor
+     - None. It stays a printed stretch row.
+     - Not built yet (model).
+   * - R11
+     - C_p reaches 3.6% of the array at ff_hot, so the claimed 2.33 Vpp range failed there.
+     - Minor
+     - C_p budget of 4% at every corner, and the datasheet gives the measured range.
+     - dc bench prints ``front_end_gain`` and ``range_vpp`` at every corner. See S4 for the range itself.
+   * - R12
+     - A wakeup bench with one DC level cannot see a switch that fails after release.
+     - Minor
+     - Input stepped during power-down, as in R7.
+     - wakeup bench. Met at every corner on the schematic.
+   * - R13
+     - The PMOS-input StrongARM has only 1.11 V between VDDA and the common mode at ss_cold.
+     - Minor
+     - Operating point run before sizing. The input pair stays saturated. The tail runs as a linear-region switch. See *Design notes*.
+     - block_comparator bench at ss_cold, and the comparator_noise and delay figures at every corner.
+   * - R14
+     - A model sine that is not coherent with many phases leaves most bins empty.
+     - Minor
+     - 4099 cycles in 2^18 conversions.
+     - Not built yet (model pytest case).
+   * - S1
+     - ``numpy.percentile(sndr, 95)`` reads the high tail, so 94 seeds at 54 dB and 6 at 57 dB would pass the SNDR row.
+     - Serious
+     - The figure is the largest SNDR that 95 of 100 seeds reach (``anidi.measure.reached_by``).
+     - pytest with that unequal set in both orders. The model row is not built yet.
+   * - S2
+     - A steady input a quarter LSB above a transition passes the single flatness bin with Delta = 0 and erases a learned weight.
+     - Serious
+     - A second flatness bin of N0's class one NBW before the N0 bin. See *Calibration and model*.
+     - Not built yet (logic bench case with learned weights under DC inputs).
+   * - S3
+     - Parasitic capacitance on the LSB node lowers d4 to d0 below d5, which opens gaps that no weight closes.
+     - Serious
+     - The bridge is 2.05 x 2.05 um, so d4 to d0 weigh at least 31 LSB with up to 11.5 fF on the LSB node. The LSB node is budgeted at 8 fF.
+     - Row ``lsb_array_coverage`` (dc bench, from the array netlist that the run simulates) at every corner: 32.1 LSB on the schematic. It will read the extracted array once drawn.
+   * - S4
+     - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stop at 90%.
+     - Serious
+     - Still open. The fix needs input sampling on array capacitors of at least C_p (bottom-plate sampling of the whole array, or of a group of about two units), which changes the switches, the drivers and the timing, and will get its own review.
+     - Row ``input_range`` (dc bench): 2.31 to 2.34 Vpp on the schematic, listed in ``signoff/pending``.
+   * - D1
+     - Moving the array to its sampling state on the edge that closes the switches and the LSB reset drove lsb_n to -0.28 V and pulled the top plate below a low input.
+     - Serious
+     - The array moves on falling edge 0 while the nodes float, and the switches close on edge 1, so tracking lasts 125 ns.
+     - block_array bench, and the node extremes of the wakeup bench.
+   * - D2
+     - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
+     - Minor
+     - None needed. The capacitor recharges in every hold period, including the two periods between release and the first track, so the first code does not move.
+     - Planted fault ``bootstrap_discharge``. See ``signoff/pending`` for its state.
