@@ -1,13 +1,23 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/anidi.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
 CORNER ?= tt
 
-.PHONY: all cosim tables test check signoff dc clean
+.PHONY: all venv cosim tables test check signoff dc clean
 
-all: cosim tables
+all: venv cosim tables
+
+# the benches' post-processing runs python3 from this environment too
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cosim: build/cosim/anidi_cosim.so
 
@@ -17,18 +27,18 @@ build/cosim/anidi_cosim.so: $(RTL)
 	cd build/cosim && ngspice -- vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
 
-tables:
+tables: venv
 	$(PYTHON) -m anidi.tables
 
-test: cosim
+test: venv cosim
 	$(PYTHON) -m pytest -q tests
 
 check: all test signoff
 
-signoff: cosim
+signoff: venv cosim
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-dc: cosim
+dc: venv cosim
 	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0
 	cat build/signoff/anidi.sim.dc/spec/dc/$(CORNER)/post.log
 

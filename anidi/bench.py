@@ -1,5 +1,6 @@
 """Reading what a converter bench wrote: conversions and the array it simulated."""
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -69,3 +70,12 @@ def figure(name, value):
     if not np.isfinite(value):
         raise BenchError(f"{name} is not a number")
     print(f"{name} = {value:.6g}")
+
+
+def run(main, name):
+    """Run a bench's post-processing: figures on stdout, and a non-zero exit on any failure."""
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,5 +1,3 @@
-import sys
-
 from anidi import bench, codes, measure
 
 FREQUENCY = 13 / 32 * 1e6
@@ -18,8 +16,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, ValueError) as problem:
-        print(f"sine: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "sine")

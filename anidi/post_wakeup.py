@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from anidi import bench, codes
@@ -34,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, ValueError) as problem:
-        print(f"wakeup: {problem}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "wakeup")

@@ -49,7 +49,7 @@ let bandwidth_mhz = 1e-6*bandwidth
 let held_level_v = $level
 print integration_ns bandwidth_mhz held_level_v
 
-* A window of length T passes white noise over 1/(2 T). Gain after the cross pair takes over is
+* a window of length T passes white noise over 1/(2 T). Gain after the cross pair takes over is
 * left out, so the estimate errs high. Below 1 kHz the drift reads as offset.
 noise v(sense_p,sense_n) vdiff dec 50 1k $&bandwidth
 let noise_mv = 1e3*inoise_total

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the specification and the plan, and a second set of cases was raised later from the plan alone. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state. Rows S1 to S4 come from the second set. Rows D1 and D2 are faults that simulation of the first converter found in the plan.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 and D2 come from simulation of the first converter. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 "Schematic" figures come from ``signoff run signoff/anidi.toml`` in CI. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -18,7 +18,7 @@ The plan was reviewed before design by readers who had only the specification an
      - Dither loaded into a capacitor that keeps its sampled state never reaches the residue. A d1 dither lost the d1 step and biased every MSB estimate by 2 LSB.
      - Serious
      - A slot after the switches open clears the dither capacitors before the first comparison.
-     - dc bench, one input at two dithers. It prints ``dither_shift_lsb`` against ``dither_expected_lsb``. The model case of a planted 0.6 LSB d10 error is not built yet.
+     - The sequencer testbench checks every code of a ramp against the input plus its dither, with an ideal array, and fails on a dither that does not reach the residue. The dc bench converts one input at dither 0 and dither 1 and prints ``dither_shift_lsb`` against ``dither_expected_lsb`` (1.03 against 0.52 LSB at tt on the schematic), which one pair of codes resolves only to one LSB. The model case of a planted 0.6 LSB d10 error is not built yet.
    * - R2
      - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
      - Serious
@@ -43,7 +43,7 @@ The plan was reviewed before design by readers who had only the specification an
      - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
      - Serious
      - Power-down freezes the bottom plates.
-     - wakeup bench prints the extremes of top_p, top_n, lsb_p and lsb_n through power-down at every corner. They stay between 0.56 and 0.71 V (schematic).
+     - wakeup bench prints the extremes of top_p, top_n, lsb_p and lsb_n through power-down at every corner. They stay between 0.56 and 0.71 V on the schematic.
    * - R7
      - Power-down at a frame boundary with a clock that stops never entered power-down.
      - Serious
@@ -112,5 +112,5 @@ The plan was reviewed before design by readers who had only the specification an
    * - D2
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
-     - None needed. The capacitor recharges in every hold period, including the two periods between release and the first track, so the first code does not move.
-     - Planted fault ``bootstrap_discharge``. See ``signoff/pending`` for its state.
+     - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 341 uA in power-down at ff_hot.
+     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.34 LSB at tt, schematic, ``signoff sim`` on a patched copy). Against powerdown_current it is caught in ``signoff run``.

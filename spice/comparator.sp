@@ -8,7 +8,7 @@ xgate_clk_n stack clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 cgate gate vss 2f $ estimated wire load, tail and four resets
 
 * tail and input pair
-* The tail is a switch, not a current source. At ss_cold the input pair needs 0.98 V of the 1.11 V
+* the tail is a switch, not a current source. At ss_cold the input pair needs 0.98 V of the 1.11 V
 * above the common mode, so the tail runs in triode and the input pair's |Vgs| sets the current.
 xtail tail gate vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.26 V drop (tt); 0.18 um leaks 40 times less than 0.15 um at ff_hot
 xin_p intp inn tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10 at 41 uA (tt), 17 at ss_cold; 4.2 fF at the input

@@ -17,7 +17,21 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures below are transistor-level simulations of the schematic (no layout is drawn yet), from `signoff run signoff/anidi.toml` as run by `.ci/run` on a clean clone on 2026-12-19. RESULTS_TABLE
+All figures below are transistor-level simulations of the schematic (no layout is drawn yet), from `signoff run signoff/anidi.toml` as run by `.ci/run` on a clean clone on 2026-12-19.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| DC linearity: worst code error at 8 inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.86 | 0.56 | 0.47 | schematic array weights, since the array is not drawn yet |
+| DC linearity, 5 fixed-seed mismatch samples | at most 1.5 LSB | 0.56 to 1.31 | | | schematic |
+| SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 60.5 | | | schematic |
+| first code after power-down against the settled code | at most 1 LSB | 0.34 | 0.39 | 0.39 | schematic |
+| comparator input-referred noise | at most 0.5 mV | 0.20 | 0.12 | 0.31 | schematic, a .noise estimate |
+| power from VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 7.98 | | | schematic |
+| power-down current from VDDA and VREF | at most 2 uA | | | 0.004 | schematic |
+| d4 to d0 against d5 at 32 LSB (the project's own row) | at least 31 LSB | 32.09 | 32.08 | 32.08 | schematic array netlist |
+| differential input range covered by the codes (the project's own row) | at least 2.4 Vpp | 2.31 | 2.33 | 2.30 | schematic, missed and listed in `signoff/pending` |
+
+The model rows (SNDR after calibration over 100 seeds, model against transistors, SFDR and convergence), the logic rows and the flow rows are not built yet. With the array at 290 fF a side, top-plate sampling attenuates the array against the input by the top-plate parasitic, so the codes cover 2.30 to 2.33 Vpp instead of the 2.4 Vpp of full scale. That row stays open until the sampling scheme is changed.
 
 ## Using it
 
@@ -37,7 +51,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## CPU budget
 
-CPU_SECTION
+One conversion of the whole converter at tt takes about 34 s of CPU in ngspice 45 on one thread: `signoff sim signoff/anidi.toml dc --corner tt --samples 0` (13 conversions) took 7 min 22 s of CPU. The benches hold the fewest conversions that their figures need, which are 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. The whole of `.ci/run` on a clean clone took 34 min 39 s of wall time and 132 min of CPU on 8 cores. The rows took 25 min, set by the sine burst, the longest single run, and the planted faults took 9 min after them. From the CPU total, 2 cores would need about 70 min.
+
+The converter benches use ngspice's default tolerances with a 1 ns maximum step. In a one-conversion run at tt during design, reltol = 1e-4 moved the top-plate residue by a constant 0.11 mV (0.05 LSB) and doubled the run time. A 5 ns maximum step changed one DC code and saved no time (7 min 23 s of CPU for the dc bench at tt).
 
 ## Layout of the repository
 
