@@ -9,9 +9,9 @@ ANIDI dc inputs: eight points from -90% to +90% of full scale, dither pair and o
 
 .include $ROOT/benches/supplies.inc
 
-* clock 16 MHz with 0.2 ns edges, reset released before the third falling edge
+* clock 16 MHz with 0.2 ns edges, and a reset pulse released before the third falling edge
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
-vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 50n 0 51n {vdd})
 vpd pd 0 0
 
 * input as a fraction of full scale, changed after each VALID, 1 kOhm a side

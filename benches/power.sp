@@ -6,7 +6,7 @@ ANIDI conversion power: VDDA and VREF over four conversions at 1 MS/s, logic exc
 .include $ROOT/benches/supplies.inc
 
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
-vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 50n 0 51n {vdd})
 vpd pd 0 0
 
 vsource_p source_p 0 sin({vref/2} {amplitude/2} {fin} 0 0 17)

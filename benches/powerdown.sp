@@ -9,7 +9,7 @@ ANIDI power-down current: VDDA and VREF with the clock stopped
 vclkraw clkraw 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 vclkon clkon 0 pwl(0 {vdd} {tstop_clock} {vdd} {tstop_clock+0.2n} 0)
 bclk clk 0 v=v(clkraw)*v(clkon)/{vdd}
-vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 50n 0 51n {vdd})
 vpd pd 0 pwl(0 0 {tsleep} 0 {tsleep+1n} {vdd})
 
 vsource_p source_p 0 {vref/2+0.3}

@@ -13,7 +13,7 @@ ANIDI wake-up: power-down mid-frame, clock stopped, input stepped from -90% to +
 vclkraw clkraw 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 vclkon clkon 0 pwl(0 {vdd} {tstop_clock} {vdd} {tstop_clock+0.2n} 0 {tstart_clock} 0 {tstart_clock+0.2n} {vdd})
 bclk clk 0 v=v(clkraw)*v(clkon)/{vdd}
-vrst rst_n 0 pwl(0 0 50n 0 51n {vdd})
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 50n 0 51n {vdd})
 vpd pd 0 pwl(0 0 {tsleep} 0 {tsleep+1n} {vdd} {twake} {vdd} {twake+1n} 0)
 
 vfrac frac 0 pwl(0 -0.9 {tstep} -0.9 {tstep+1n} 0.9)

@@ -66,6 +66,9 @@ Reference decoupling
 LSB node at the start of tracking
    When the array moved to its sampling state on the same edge that closed the sampling switches and the LSB reset, lsb_n was driven while its reset closed and dipped to -0.28 V at tt (-0.32 V at ff_hot). The top plate was pulled about 0.2 V below a low input in the same way. The sequencer now moves the array on falling edge 0, while both nodes still float, and closes the switches one period later, so tracking lasts 125 ns.
 
+Nodes in reset
+   With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track, about 250 ns after power-up. The switches and the LSB reset are closed while RST_N is low now (PD still opens them), and after reset the array moves only while the nodes float at edge 0 of a frame. Below -0.1 V remain only the first 4 ns of a bench, while the bridges bring every logic output from 0 to its first value.
+
 Logic in ngspice
 ----------------
 
@@ -80,6 +83,9 @@ Default maximum step
 
 Second transient run
    In batch mode, with the .spiceinit that signoff writes, a deck whose control block ran ``run`` was simulated a second time after the block ended, which doubled the run time and voided the param measures. The converter benches end their control block with ``quit``.
+
+Reset in Verilator
+   Verilator sees no edge on an input that is low from the start, so an asynchronous reset held low from t = 0 took effect only at the first clock edge. The benches give RST_N a short high pulse at power-up.
 
 Control-language traps
    ``vector(n)`` holds 0 to n-1, not zeros, which added the frame number to every decision word, and ``<`` inside ``if`` and ``while`` is read as a redirection. The benches use ``vector(n) * 0`` and ``lt``.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 and D2 come from simulation of the first converter. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D3 come from simulation of the first converter. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 "Schematic" figures come from ``signoff run signoff/anidi.toml`` in CI. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -103,7 +103,7 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
      - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stop at 90%.
      - Serious
      - Still open. The fix needs input sampling on array capacitors of at least C_p (bottom-plate sampling of the whole array, or of a group of about two units), which changes the switches, the drivers and the timing, and will get its own review.
-     - Row ``input_range`` (dc bench): 2.31 to 2.34 Vpp on the schematic, listed in ``signoff/pending``.
+     - Row ``input_range`` (dc bench): 2.30 to 2.33 Vpp on the schematic, listed in ``signoff/pending``.
    * - D1
      - Moving the array to its sampling state on the edge that closes the switches and the LSB reset drove lsb_n to -0.28 V and pulled the top plate below a low input.
      - Serious
@@ -114,3 +114,8 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
      - Minor
      - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 341 uA in power-down at ff_hot.
      - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.34 LSB at tt, schematic, ``signoff sim`` on a patched copy). Against powerdown_current it is caught in ``signoff run``.
+   * - D3
+     - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
+     - Minor
+     - The switches and the LSB reset are closed while RST_N is low, unless PD is high.
+     - The sequencer testbench checks the switches in reset. A three-conversion run at tt stays above -0.04 V after the first 4 ns of the bench.

@@ -48,7 +48,8 @@ module sar_sequencer (
   end
 
   assign next_index = edge_index + 4'd1;
-  assign sample     = sample_reg & ~halted;
+  // in reset the switches and the LSB reset stay closed, so no floating node takes the reset load
+  assign sample     = (sample_reg & ~halted) | (~rst_n & ~pd);
   assign sample_b   = ~sample;
   assign compare_en = compare_reg & ~halted;
   assign lfsr_step  = ~halted & (next_index == LAST);

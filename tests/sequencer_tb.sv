@@ -3,7 +3,7 @@
 module sequencer_tb;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n = 1'b1;
   logic        pd = 1'b0;
   logic        decision;
   logic [28:0] out_vec;
@@ -80,7 +80,13 @@ module sequencer_tb;
 
   initial begin
     vin_lsb = 0.0;
-    #100 rst_n = 1'b1;
+    #1 rst_n = 1'b0;
+    #49;
+    if (sample !== 1'b1 || compare_en !== 1'b0) begin
+      failures++;
+      $display("miss: the switches are not closed in reset");
+    end
+    #50 rst_n = 1'b1;
 
     // ramp across the range, several conversions a step
     for (int step = -500; step <= 500; step += 7) begin
