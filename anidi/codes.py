@@ -75,8 +75,9 @@ def capacitors(text, corner, name="cdac"):
     for line in body:
         words = line.split()
         kind = words[0][0].lower()
-        if kind == "x" and words[-1].lower() == MIM or (kind == "x" and MIM in [w.lower() for w in words]):
-            position = [w.lower() for w in words].index(MIM)
+        lowered = [w.lower() for w in words]
+        if kind == "x" and MIM in lowered:
+            position = lowered.index(MIM)
             nodes = words[1:position]
             settings = dict(w.lower().split("=", 1) for w in words[position + 1:] if "=" in w)
             if len(nodes) != 2 or "w" not in settings or "l" not in settings:

@@ -113,7 +113,7 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
      - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 341 uA in power-down at ff_hot.
-     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.34 LSB at tt, schematic, ``signoff sim`` on a patched copy). Against powerdown_current it is caught in ``signoff run``.
+     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.13 to 0.39 LSB at the three corners, schematic, in the fault run of ``signoff run``). Against powerdown_current it is caught in ``signoff run``.
    * - D3
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor

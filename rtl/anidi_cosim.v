@@ -1,6 +1,6 @@
-// d_cosim wrapper: Verilator reorders ports, so one input and one output vector.
-// The ngspice shim builds its bit masks as int, so a vector must stay within 32 bits;
-// the raw code is read from trial_p while VALID is high.
+// d_cosim wrapper with one input and one output vector, because Verilator reorders ports.
+// the ngspice shim builds its bit masks as int, so a vector stays within 32 bits, and the
+// raw code is read from trial_p while VALID is high.
 module anidi_cosim (
     input  logic [3:0]  in_vec,
     output logic [28:0] out_vec

@@ -33,7 +33,7 @@ module sar_sequencer (
   logic        halted;
   logic        pd_meta;
 
-  // power-down (and reset) halts at once; release takes two falling edges
+  // power-down and reset halt at once, and release takes two falling edges
   logic force_halt;
   assign force_halt = pd | ~rst_n;
 
@@ -75,7 +75,7 @@ module sar_sequencer (
       compare_reg <= 1'b0;
       valid       <= 1'b0;
     end else begin
-      edge_index <= edge_index + 4'd1;
+      edge_index <= next_index;
       valid      <= 1'b0;
 
       // the array moves to its sampling state while the top and LSB nodes still float
@@ -99,7 +99,7 @@ module sar_sequencer (
           raw         <= {bits[10:1], decision};
         end
 
-        // d10 to d1 decided, the next bit tried; d5 then d4 carry the MSB offsets
+        // d10 to d1 decided and the next bit tried, with d5 then d4 as the MSB offsets
         default: begin
           if (next_index >= 4'd5) begin
             bits[4'd15 - next_index] <= decision;

@@ -21,10 +21,10 @@ All figures below are transistor-level simulations of the schematic (no layout i
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| DC linearity: worst code error at 8 inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.86 | 0.56 | 0.47 | schematic array weights, since the array is not drawn yet |
-| DC linearity, 5 fixed-seed mismatch samples | at most 1.5 LSB | 0.56 to 1.31 | | | schematic |
+| DC linearity: worst code error at 8 inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.77 | 0.58 | 0.49 | schematic array weights, since the array is not drawn yet |
+| DC linearity, 5 fixed-seed mismatch samples | at most 1.5 LSB | 0.57 to 1.41 | | | schematic |
 | SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 60.5 | | | schematic |
-| first code after power-down against the settled code | at most 1 LSB | 0.34 | 0.39 | 0.39 | schematic |
+| first code after power-down against the settled code | at most 1 LSB | 0.34 | 0.39 | 0.13 | schematic |
 | comparator input-referred noise | at most 0.5 mV | 0.20 | 0.12 | 0.31 | schematic, a .noise estimate |
 | power from VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 7.98 | | | schematic |
 | power-down current from VDDA and VREF | at most 2 uA | | | 0.004 | schematic |
@@ -51,7 +51,19 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## CPU budget
 
-One conversion of the whole converter at tt takes about 34 s of CPU in ngspice 45 on one thread: `signoff sim signoff/anidi.toml dc --corner tt --samples 0` (13 conversions) took 7 min 22 s of CPU. The benches hold the fewest conversions that their figures need, which are 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. The whole of `.ci/run` on a clean clone took 34 min 39 s of wall time and 132 min of CPU on 8 cores. The rows took 25 min, set by the sine burst, the longest single run, and the planted faults took 9 min after them. From the CPU total, 2 cores would need about 70 min.
+One conversion of the whole converter at tt takes about 34 s of CPU in ngspice 45 on one thread: `signoff sim signoff/anidi.toml dc --corner tt --samples 0` (13 conversions) took 7 min 22 s of CPU. The benches hold the fewest conversions that their figures need, which are 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. The whole of `.ci/run` on a clean clone took 33 min 1 s of wall time and 128 min of CPU on 8 cores. The rows took 24 min, set by the sine burst, the longest single run, and the planted faults took 8 min after them. From the CPU total, 2 cores would need about 65 min.
+
+The budget below counts conversions at the measured 34 s each. The power-down stretches and the start of each run make up the rest of the 128 min of CPU of the clean-clone run.
+
+| Bench | Conversions | Runs in CI | CPU, estimated (min) |
+|---|---|---|---|
+| dc | 13 | 3 corners and 5 mismatch samples | 59 |
+| sine | 33 | tt | 19 |
+| wakeup | 8, with 100 us of power-down | 3 corners, and 3 more for the planted fault | 27 |
+| power | 5 | tt | 3 |
+| powerdown | 3, with 30 us of power-down | ff_hot, and once more for the planted fault | 4 |
+| comparator_noise | none (.noise) | 3 corners | under 1 |
+| total | | | 112 |
 
 The converter benches use ngspice's default tolerances with a 1 ns maximum step. In a one-conversion run at tt during design, reltol = 1e-4 moved the top-plate residue by a constant 0.11 mV (0.05 LSB) and doubled the run time. A 5 ns maximum step changed one DC code and saved no time (7 min 23 s of CPU for the dc bench at tt).
 
