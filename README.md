@@ -17,7 +17,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures below are transistor-level simulations of the schematic (no layout is drawn yet), from `signoff run signoff/anidi.toml` as run by `.ci/run` on a clean clone on 2026-12-19.
+All figures below are transistor-level simulations of the schematic (no layout is drawn yet), from `signoff run signoff/anidi.toml` as run by `.ci/run` on a clean clone on 2026-12-20 (two runs, with equal figures).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -51,9 +51,9 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## CPU budget
 
-One conversion of the whole converter at tt takes about 34 s of CPU in ngspice 45 on one thread: `signoff sim signoff/anidi.toml dc --corner tt --samples 0` (13 conversions) took 7 min 22 s of CPU. The benches hold the fewest conversions that their figures need, which are 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. The whole of `.ci/run` on a clean clone took 33 min 1 s of wall time and 128 min of CPU on 8 cores. The rows took 24 min, set by the sine burst, the longest single run, and the planted faults took 8 min after them. From the CPU total, 2 cores would need about 65 min.
+One conversion of the whole converter at tt takes about 34 s of CPU in ngspice 45 on one thread: `signoff sim signoff/anidi.toml dc --corner tt --samples 0` (13 conversions) took 7 min 22 s of CPU. The benches hold the fewest conversions that their figures need, which are 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. The whole of `.ci/run` on a clean clone took 33 min of wall time and 128 to 132 min of CPU on 8 cores, in two runs on 2026-12-20. The rows took 24 min, set by the sine burst, the longest single run, and the planted faults took 8 min after them. From the CPU total, 2 cores would need about 65 min.
 
-The budget below counts conversions at the measured 34 s each. The power-down stretches and the start of each run make up the rest of the 128 min of CPU of the clean-clone run.
+The budget below counts conversions at the measured 34 s each. The power-down stretches and the start of each run make up the rest of the 128 to 132 min of CPU of the clean-clone runs.
 
 | Bench | Conversions | Runs in CI | CPU, estimated (min) |
 |---|---|---|---|
