@@ -2,7 +2,7 @@ import numpy as np
 
 from anidi import bench, codes, measure
 
-WARM_UP, REPEAT, SWEEP = 0, (1, 6), [2, 3, 4, 5, 7, 8, 9, 10]
+REPEAT, SWEEP = (1, 6), [2, 3, 4, 5, 7, 8, 9, 10]
 UNDER, OVER = 11, 12
 LSB_PER_VOLT = 1024 / 2.4
 
@@ -26,11 +26,8 @@ def main():
     bench.figure("code_low", values[SWEEP[0]])
     bench.figure("code_high", values[SWEEP[-1]])
 
-    # one input at two dithers: the raw codes move by the dither, the codes do not
+    # one input at two dithers (frames 1 and 6): the raw codes move by the dither, the codes do not
     first, second = REPEAT
-    for frame in REPEAT:
-        print(f"input {inputs[frame]:.4f} V, dither {int(dither[frame] @ [1, 2, 4])}: "
-              f"raw {int(raw[frame] @ ideal)}, code {values[frame]:.2f}")
     shift = (raw[second] - raw[first]) @ weights
     bench.figure("dither_shift_lsb", shift)
     bench.figure("dither_expected_lsb", (dither[second] - dither[first]) @ dither_weights)

@@ -87,5 +87,11 @@ Second transient run
 Reset in Verilator
    Verilator sees no edge on an input that is low from the start, so an asynchronous reset held low from t = 0 took effect only at the first clock edge. The benches give RST_N a short high pulse at power-up.
 
+Comparator delay bench
+   The first run of the block bench read a 132 ns delay, because the latch powered up already holding the first decision, so q never toggled and the measure caught a later edge. The bench starts q at 0 now.
+
+Hold-step accuracy
+   At reltol = 1e-4 the hold step of the sampling switch moved by 0.3 mV between runs. The switch bench runs at 1e-5, and 1e-6 agrees with it within 5 uV.
+
 Control-language traps
    ``vector(n)`` holds 0 to n-1, not zeros, which added the frame number to every decision word, and ``<`` inside ``if`` and ``while`` is read as a redirection. The benches use ``vector(n) * 0`` and ``lt``.
