@@ -11,14 +11,14 @@ cgate gate vss 2f $ estimated wire load, tail and four resets
 * the tail is a switch, not a current source. At ss_cold the input pair needs 0.98 V of the 1.11 V
 * above the common mode, so the tail runs in triode and the input pair's |Vgs| sets the current.
 xtail tail gate vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.18 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.26 V drop (tt); 0.18 um leaks 40 times less than 0.15 um at ff_hot
-xin_p intp inn tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10 at 41 uA (tt), 17 at ss_cold; 4.2 fF at the input
-xin_n intn inp tail vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 10 at 41 uA (tt), 17 at ss_cold; 4.2 fF at the input
+xin_p intp inn tail vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um for a 6.4 mV offset sigma with the wider cross pair (5 seeds, tt); 8.4 fF at the input
+xin_n intn inp tail vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um for a 6.4 mV offset sigma with the wider cross pair (5 seeds, tt); 8.4 fF at the input
 xint_p intp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF, integration time for 0.31 mV noise at ff_hot
 xint_n intn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF, integration time for 0.31 mV noise at ff_hot
 
 * regeneration
-xcross_pp outp outn intp vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over at intp = 1.08 V (tt)
-xcross_pn outn outp intn vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ takes over at intn = 1.08 V (tt)
+xcross_pp outp outn intp vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, at 2 um its mismatch added 3 mV of offset sigma
+xcross_pn outn outp intn vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um, at 2 um its mismatch added 3 mV of offset sigma
 xcross_np outp outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outp 0.2 V to 1.2 V in 0.65 ns (tt)
 xcross_nn outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outn 0.2 V to 1.2 V in 0.65 ns (tt)
 cout_p outp vss 2f $ estimated wire load to the latch
