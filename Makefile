@@ -7,9 +7,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
 CORNER ?= tt
 
-.PHONY: all venv cosim tables test check signoff dc clean
+.PHONY: all venv cosim layout layout-png tables test check signoff dc clean
 
-all: venv cosim tables
+all: venv cosim layout tables
 
 # the benches' post-processing runs python3 from this environment too
 venv: $(VENV)/installed
@@ -26,6 +26,14 @@ build/cosim/anidi_cosim.so: $(RTL)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -- vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	test -f $@ || (tail -20 build/cosim/vlnggen.log; exit 1)
+
+layout: build/gds/cdac.gds
+
+build/gds/cdac.gds: layout/cdac.py $(VENV)/installed
+	$(PYTHON) layout/cdac.py
+
+layout-png: layout
+	klayout -zz -r doc/layout_png.py
 
 tables: venv
 	$(PYTHON) -m anidi.tables

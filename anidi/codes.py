@@ -67,11 +67,27 @@ def subckt_lines(text, name):
     raise NetlistError(f"subcircuit {name} not found or not closed")
 
 
+# an extracted cell ties its substrate node to ground through a tiny resistor with a huge one beside it
+SHORT_OHM = 1.0
+OPEN_OHM = 1e9
+
+
 def capacitors(text, corner, name="cdac"):
-    """(node, node, farad) for every capacitor of a subcircuit: kit MIMs and plain capacitors."""
+    """(node, node, farad) for every capacitor of a subcircuit: kit MIMs and plain capacitors.
+
+    Resistors below SHORT_OHM join their nodes and those above OPEN_OHM are dropped, as an
+    extracted netlist has them; any other resistor is an error.
+    """
     area, offset = mim_parameters(corner)
     ports, body = subckt_lines(text, name)
     result = []
+    joined = {}
+
+    def root(node):
+        while joined.get(node, node) != node:
+            node = joined[node]
+        return node
+
     for line in body:
         words = line.split()
         kind = words[0][0].lower()
@@ -90,13 +106,27 @@ def capacitors(text, corner, name="cdac"):
             if len(words) < 4:
                 raise NetlistError(f"capacitor without a value: {line}")
             result.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        elif kind == "r":
+            if len(words) < 4:
+                raise NetlistError(f"resistor without a value: {line}")
+            value = spice_number(words[3])
+            if value < SHORT_OHM:
+                first, second = root(words[1].lower()), root(words[2].lower())
+                if first != second:
+                    # a port keeps its name, so the inner node joins it
+                    if second in ports or second in ("0", "gnd"):
+                        first, second = second, first
+                    joined[second] = first
+            elif value <= OPEN_OHM:
+                raise NetlistError(f"only shorts and opens are expected among resistors: {line}")
         elif kind == "x":
             raise NetlistError(f"unexpected subcircuit in the array: {line}")
         elif not line.startswith("."):
             raise NetlistError(f"only capacitors are expected in the array: {line}")
     if not result:
         raise NetlistError(f"no capacitor in {name}")
-    return ports, result
+    result = [(root(a), root(b), value) for a, b, value in result]
+    return ports, [(a, b, value) for a, b, value in result if a != b]
 
 
 def bit_weights(ports, caps, extra_top=0.0):

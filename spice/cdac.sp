@@ -76,36 +76,4 @@ xbridge lsb top sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
 * unit has the same neighbours when etched
 xdummy vss vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=37
 
-* met3 bottom plates to substrate, not in the kit model
-* 0.44 fF a unit, 2.28 um square at 12.37 aF/um2 and 40.99 aF/um of edge (sky130A.tech, ngspice extraction)
-cplate0 b0 vss 0.44f
-cplate1 b1 vss 0.88f
-cplate2 b2 vss 1.76f
-cplate3 b3 vss 3.52f
-cplate4 b4 vss 7.04f
-cplate5 b5 vss 0.44f
-cplate6 b6 vss 0.44f
-cplate7 b7 vss 0.88f
-cplate8 b8 vss 1.76f
-cplate9 b9 vss 3.52f
-cplate10 b10 vss 6.6f
-cplate_bridge top vss 0.45f
-
-* estimated wire loads
-* met4 straps on top and lsb, about 40 um each (8.42 aF/um2, 36.68 aF/um of edge)
-cwire_top top vss 3f
-cwire_lsb lsb vss 3f
-* met3 from each driver, about 50 um, and 0.1 fF a unit inside the array
-cwire0 b0 vss 4.1f
-cwire1 b1 vss 4.2f
-cwire2 b2 vss 4.4f
-cwire3 b3 vss 4.8f
-cwire4 b4 vss 5.6f
-cwire5 b5 vss 4.1f
-cwire6 b6 vss 4.1f
-cwire7 b7 vss 4.2f
-cwire8 b8 vss 4.4f
-cwire9 b9 vss 4.8f
-cwire10 b10 vss 5.5f
-
 .ends cdac

@@ -89,3 +89,19 @@ def test_garbled_decisions_fail():
         codes.reconstruct([[0] * 10], [[0, 0, 0]], weights, dither)
     with pytest.raises(ValueError):
         codes.differential_weights(np.ones(11), -np.ones(11))
+
+
+def test_substrate_node_tied_by_a_short_counts_as_ground():
+    direct = weights_of(split_array(lsb_parasitic="25.6f"))[0]
+    text = split_array().replace(".ends cdac", "cplsb lsb untied_substrate 25.6f\n"
+                                 "r0 untied_substrate vss 1m\nr1 untied_substrate vss 1e15\n.ends cdac")
+    assert np.allclose(weights_of(text)[0], direct, atol=1e-9)
+    # the same short written the other way round
+    text = text.replace("r0 untied_substrate vss 1m", "r0 vss untied_substrate 1m")
+    assert np.allclose(weights_of(text)[0], direct, atol=1e-9)
+
+
+def test_a_real_resistor_in_the_array_fails():
+    text = split_array().replace(".ends cdac", "r0 lsb vss 1k\n.ends cdac")
+    with pytest.raises(codes.NetlistError):
+        codes.capacitors(text, "tt")
