@@ -2,7 +2,7 @@ import numpy as np
 
 from anidi import bench, codes, measure
 
-REPEAT, SWEEP = (1, 6), [2, 3, 4, 5, 7, 8, 9, 10]
+REPEAT, SWEEP = (1, 5), [2, 3, 4, 6, 7, 8, 9, 10]
 UNDER, OVER = 11, 12
 LSB_PER_VOLT = 1024 / 2.4
 
@@ -26,11 +26,15 @@ def main():
     bench.figure("code_low", values[SWEEP[0]])
     bench.figure("code_high", values[SWEEP[-1]])
 
-    # one input at two dithers (frames 1 and 6): the raw codes move by the dither, the codes do not
+    # one input at two dithers: the raw codes move by the dither, the codes do not
     first, second = REPEAT
     shift = (raw[second] - raw[first]) @ weights
+    expected = (dither[second] - dither[first]) @ dither_weights
+    if abs(expected) < 2.5:
+        raise bench.BenchError(f"the dither pair differs by {expected:.2f} LSB, less than 2.5")
     bench.figure("dither_shift_lsb", shift)
-    bench.figure("dither_expected_lsb", (dither[second] - dither[first]) @ dither_weights)
+    bench.figure("dither_expected_lsb", expected)
+    bench.figure("dither_residual_lsb", abs(shift - expected))
 
     bench.figure("overrange_low_raw", raw[UNDER] @ ideal)
     bench.figure("overrange_high_raw", raw[OVER] @ ideal)

@@ -10,7 +10,7 @@ while k lt frames
   let edge = k + 1
   meas tran tvalid when v(valid)=$&half rise=$&edge
   let window = tvalid - 900n
-  meas tran tsample when v(xadc.sample)=$&half fall=1 td=$&window
+  meas tran tsample when v(xadc.track)=$&half fall=1 td=$&window
   let tread = tvalid + 20n
   meas tran vp find v(vinp) at=$&tsample
   meas tran vn find v(vinn) at=$&tsample

@@ -21,7 +21,7 @@ rsource_n source_n vinn 1k
 xadc vinp vinn vref vdda vddd 0 clk rst_n pd valid
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 dither0 dither1 dither2 anidi
 
-.save v(valid) v(vinp) v(vinn) v(xadc.sample)
+.save v(valid) v(vinp) v(vinn) v(xadc.track)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9) v(raw10)
 + v(dither0) v(dither1) v(dither2)
 .tran 0.1n 33.25u 0 1n

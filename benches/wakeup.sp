@@ -25,17 +25,9 @@ rsource_n source_n vinn 1k
 xadc vinp vinn vref vdda vddd 0 clk rst_n pd valid
 + raw0 raw1 raw2 raw3 raw4 raw5 raw6 raw7 raw8 raw9 raw10 dither0 dither1 dither2 anidi
 
-* node extremes through power-down
-.meas tran top_p_min_v min v(xadc.xcore.top_p) from={tsleep} to={twake}
-.meas tran top_p_max_v max v(xadc.xcore.top_p) from={tsleep} to={twake}
-.meas tran top_n_min_v min v(xadc.xcore.top_n) from={tsleep} to={twake}
-.meas tran top_n_max_v max v(xadc.xcore.top_n) from={tsleep} to={twake}
-.meas tran lsb_p_min_v min v(xadc.xcore.lsb_p) from={tsleep} to={twake}
-.meas tran lsb_p_max_v max v(xadc.xcore.lsb_p) from={tsleep} to={twake}
-.meas tran lsb_n_min_v min v(xadc.xcore.lsb_n) from={tsleep} to={twake}
-.meas tran lsb_n_max_v max v(xadc.xcore.lsb_n) from={tsleep} to={twake}
+.include $ROOT/benches/node_extremes.inc
 
-.save v(valid) v(vinp) v(vinn) v(xadc.sample)
+.save v(valid) v(vinp) v(vinn) v(xadc.track)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9) v(raw10)
 + v(dither0) v(dither1) v(dither2)
 + v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.xcore.lsb_p) v(xadc.xcore.lsb_n)

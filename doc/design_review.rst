@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D3 come from simulation of the first converter. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D3 come from simulation of the first converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 "Schematic" figures come from ``signoff run signoff/anidi.toml`` in CI. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -17,8 +17,8 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
    * - R1
      - Dither loaded into a capacitor that keeps its sampled state never reaches the residue. A d1 dither lost the d1 step and biased every MSB estimate by 2 LSB.
      - Serious
-     - A slot after the switches open clears the dither capacitors before the first comparison.
-     - The sequencer testbench checks every code of a ramp against the input plus its dither, with an ideal array, and fails on a dither that does not reach the residue. The dc bench converts one input at dither 0 and dither 1 and prints ``dither_shift_lsb`` against ``dither_expected_lsb`` (1.03 against 0.52 LSB at tt on the schematic), which one pair of codes resolves only to one LSB. The model case of a planted 0.6 LSB d10 error is not built yet.
+     - A slot after the switches open moves the LSB plates to the start code before the first comparison, which shifts the residue by 12 + D/2 LSB.
+     - The sequencer testbench checks every code of a ramp against the input plus its dither, with an ideal array, and fails on a dither that does not reach the residue. Row ``dither_reach``: the dc bench converts one input at dithers of 0 and 3.5 LSB, and the raw codes must move by the dither within 1 LSB. The model case of a planted 0.6 LSB d10 error is not built yet.
    * - R2
      - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
      - Serious
@@ -42,8 +42,8 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
    * - R6
      - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
      - Serious
-     - Power-down freezes the bottom plates.
-     - wakeup bench prints the extremes of top_p, top_n, lsb_p and lsb_n through power-down at every corner. They stay between 0.56 and 0.71 V on the schematic.
+     - Power-down clamps the top plates to VCM and the LSB nodes to VREF, and drives every bottom plate to its trial bit, so no plate floats.
+     - Rows ``node_floor_wakeup`` and ``node_ceiling_wakeup`` at every corner.
    * - R7
      - Power-down at a frame boundary with a clock that stops never entered power-down.
      - Serious
@@ -100,15 +100,15 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
      - The bridge is 2.05 x 2.05 um, so d4 to d0 weigh at least 31 LSB with up to 11.5 fF on the LSB node. The LSB node is budgeted at 8 fF.
      - Row ``lsb_array_coverage`` (dc bench, from the array netlist that the run simulates) at every corner: 32.1 LSB on the schematic. It will read the extracted array once drawn.
    * - S4
-     - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stop at 90%.
+     - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stopped at 90%.
      - Serious
-     - Still open. The fix needs input sampling on array capacitors of at least C_p (bottom-plate sampling of the whole array, or of a group of about two units), which changes the switches, the drivers and the timing, and will get its own review.
-     - Row ``input_range`` (dc bench): 2.30 to 2.33 Vpp on the schematic, listed in ``signoff/pending``.
+     - The input is sampled on the bottom plates of d10 to d5, so C_p scales the input and the array alike. Reviewed again as B1 to B4.
+     - Row ``input_range`` (dc bench) at every corner. The DC inputs now run from -1.195 V to +1.195 V.
    * - D1
      - Moving the array to its sampling state on the edge that closes the switches and the LSB reset drove lsb_n to -0.28 V and pulled the top plate below a low input.
      - Serious
-     - The array moves on falling edge 0 while the nodes float, and the switches close on edge 1, so tracking lasts 125 ns.
-     - block_array bench, and the node extremes of the wakeup bench.
+     - With bottom-plate sampling the top switches and LSB clamps close on edge 0, and the plates move on edge 1, so tracking lasts 125 ns.
+     - The node rows of B1.
    * - D2
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
@@ -117,5 +117,25 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
    * - D3
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor
-     - The switches and the LSB reset are closed while RST_N is low, unless PD is high.
-     - The sequencer testbench checks the switches in reset. A three-conversion run at tt stays above -0.04 V after the first 4 ns of the bench.
+     - In reset and in power-down the top switches and LSB clamps are closed and the input switches open, so every plate is driven.
+     - The sequencer testbench checks the switches in reset and in power-down. The node rows of B1 start after the first frame has begun.
+   * - B1
+     - With d4 and d3 on the input and the LSB node held at VCM, an input at +full scale with 3.5 LSB of dither drops lsb_p to -0.56 V at the start code, and the off reset switch conducts.
+     - Serious
+     - Only d10 to d5 take the input (992 of 1023 LSB). The LSB bottom plates track at VREF (the P-side d2 to d0 at their dither level), and both LSB nodes are held at VREF.
+     - Rows ``node_floor_dc``, ``node_ceiling_dc``, ``node_floor_wakeup`` and ``node_ceiling_wakeup`` (extremes of top_p, top_n, lsb_p and lsb_n in the dc and wakeup benches) at every corner.
+   * - B2
+     - The sampling drivers drive the trial register when they leave the input bus. Loaded with the start code only at edge 4, they drove the previous code for 61 ns, and a floating top plate went to -0.59 V.
+     - Serious
+     - The trial register holds the start code's MSB part from edge 1.
+     - The sequencer testbench fails on any trial code other than the start code while the input is tracked. The dc bench steps from -105% to +105% between two frames, and the wakeup bench steps the input during power-down, both under the node rows of B1.
+   * - B3
+     - With the transfer starting at code D/2, +105% gave a raw code of 1023 - D/2, so the top end clipped at a dither-dependent level.
+     - Minor
+     - The LSB tracking levels centre the transfer, with 12 LSB spare at the bottom and 15.5 or more at the top. DOUT saturation comes with the output adder.
+     - Rows ``overrange_low`` and ``overrange_high`` (raw codes 0 and 1023 at -105% and +105%) at every corner. DOUT is not built yet.
+   * - B4
+     - With no room below the transfer, a comparator offset beyond -5 mV clipped the -1.195 V input.
+     - Minor
+     - The 12 LSB of B3 and a comparator offset budget of 10 LSB at 3 sigma.
+     - Row ``comparator_offset`` (3 sigma of five fixed-seed samples, block bench) and ``dc_linearity_mismatch``, whose post-processing prints the raw codes at both end inputs.

@@ -11,7 +11,7 @@ module anidi_cosim (
   logic        lfsr_step;
   logic [10:0] trial_p, trial_n, raw;
   logic [2:0]  raw_dither;
-  logic        sample, sample_b, compare_en, valid;
+  logic        sample, track, compare_en, valid;
 
   assign {decision, pd, rst_n, clk} = in_vec;
 
@@ -31,7 +31,7 @@ module anidi_cosim (
       .trial_p   (trial_p),
       .trial_n   (trial_n),
       .sample    (sample),
-      .sample_b  (sample_b),
+      .track     (track),
       .compare_en(compare_en),
       .valid     (valid),
       .raw       (raw),
@@ -39,6 +39,6 @@ module anidi_cosim (
       .lfsr_step (lfsr_step)
   );
 
-  assign out_vec = {trial_p, trial_n, sample, sample_b, compare_en, valid, raw_dither};
+  assign out_vec = {trial_p, trial_n, sample, track, compare_en, valid, raw_dither};
 
 endmodule

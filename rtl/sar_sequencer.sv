@@ -7,7 +7,7 @@ module sar_sequencer (
     output logic [10:0] trial_p,
     output logic [10:0] trial_n,
     output logic        sample,
-    output logic        sample_b,
+    output logic        track,
     output logic        compare_en,
     output logic        valid,
     output logic [10:0] raw,
@@ -15,7 +15,7 @@ module sar_sequencer (
     output logic        lfsr_step
 );
 
-  localparam logic [3:0] LOAD = 4'd0;
+  localparam logic [3:0] CLAMP = 4'd0;
   localparam logic [3:0] TRACK = 4'd1;
   localparam logic [3:0] HOLD = 4'd3;
   localparam logic [3:0] SLOT = 4'd4;
@@ -29,6 +29,8 @@ module sar_sequencer (
   logic [10:0] bits;
   logic        tracking;
   logic        sample_reg;
+  logic        sample_late;
+  logic        track_reg;
   logic        compare_reg;
   logic        halted;
   logic        pd_meta;
@@ -47,16 +49,23 @@ module sar_sequencer (
     end
   end
 
+  // the input switches open on the rising edge after the top switches, so the sampling
+  // instant is set by the top switches alone at every corner
+  always_ff @(posedge clk or posedge force_halt) begin
+    if (force_halt) sample_late <= 1'b0;
+    else sample_late <= sample_reg;
+  end
+
   assign next_index = edge_index + 4'd1;
-  // in reset the switches and the LSB reset stay closed, so no floating node takes the reset load
-  assign sample     = (sample_reg & ~halted) | (~rst_n & ~pd);
-  assign sample_b   = ~sample;
+  // halted, the top plates and LSB nodes are clamped and every bottom plate is driven
+  assign track      = track_reg | halted;
+  assign sample     = (sample_reg | sample_late) & ~halted;
   assign compare_en = compare_reg & ~halted;
   assign lfsr_step  = ~halted & (next_index == LAST);
 
-  // the N array is the complement of the undithered P array
+  // the N array is the complement of the undithered P array, and its LSB plates track at VREF
   assign trial_p = bits;
-  assign trial_n = ~{bits[10:3], tracking ? 3'b000 : bits[2:0]};
+  assign trial_n = {~bits[10:5], tracking ? 5'b11111 : ~bits[4:0]};
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,6 +73,7 @@ module sar_sequencer (
       bits        <= MIDSCALE;
       tracking    <= 1'b0;
       sample_reg  <= 1'b0;
+      track_reg   <= 1'b1;
       compare_reg <= 1'b0;
       valid       <= 1'b0;
       raw         <= '0;
@@ -72,23 +82,28 @@ module sar_sequencer (
       // the frame is dropped and the bottom plates stay where they stand
       edge_index  <= LAST;
       sample_reg  <= 1'b0;
+      track_reg   <= 1'b1;
       compare_reg <= 1'b0;
       valid       <= 1'b0;
     end else begin
       edge_index <= next_index;
       valid      <= 1'b0;
 
-      // the array moves to its sampling state while the top and LSB nodes still float
+      // the top plates and LSB nodes are clamped one edge before the bottom plates leave the code
       case (next_index)
-        LOAD: begin
-          bits       <= MIDSCALE | {8'b0, dither};
+        CLAMP: track_reg <= 1'b1;
+        TRACK: begin
+          bits       <= {MIDSCALE[10:5], 2'b11, dither};
           tracking   <= 1'b1;
+          sample_reg <= 1'b1;
           raw_dither <= dither;
         end
-        TRACK: sample_reg <= 1'b1;
-        HOLD: sample_reg <= 1'b0;
+        HOLD: begin
+          track_reg  <= 1'b0;
+          sample_reg <= 1'b0;
+        end
         SLOT: begin
-          bits[2:0]   <= 3'b000;
+          bits[4:0]   <= 5'b00000;
           tracking    <= 1'b0;
           compare_reg <= 1'b1;
         end

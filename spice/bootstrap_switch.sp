@@ -1,9 +1,7 @@
-.subckt bootstrap_switch vin vinx top sample vdda vss
+.subckt bootstrap_switch vin out sample vdda vss
 
-* sampling switch and cross-coupled dummy
-* two fingers each, the top plate on the shared drain
-xmain top gate vin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.2175 as=0.435 pd=2.08 ps=2.66 $ 0.74 to 1.02 kOhm over 0 to 1.2 V at tt, l=0.18 leaks 5x less than 0.15 at 85 C
-xdummy top vss vinx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.2175 as=0.435 pd=2.08 ps=2.66 $ copy of xmain, always off
+* input switch, two fingers with the bus on the shared drain
+xmain out gate vin vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.18 ad=0.2175 as=0.435 pd=2.08 ps=2.66 $ 0.74 to 1.02 kOhm over 0 to 1.2 V at tt, l=0.18 leaks 5x less than 0.15 at 85 C
 
 * boost capacitor, top plate on the well of the boost pmos
 xboost cap_top cap_bottom sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF against 15 fF of gate and well, 1.46 to 1.55 V of boost at tt

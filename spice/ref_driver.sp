@@ -1,16 +1,13 @@
 .subckt ref_driver in out vref vdda vss units=1
 .param wp={max(0.42, 0.6*units)} wn={max(0.42, 0.2*units)}
 
-* input inverter
-xinn mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, 1 fF on the logic
-xinp mid in vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.25 um long, since 0.15 um leaks 30 nA at ff_hot
-
 * gate drive, fast to fall and slow to rise
-* the slow rise holds the output nmos off for up to 3 ns, so plates going to vref move first and
-* plates going to ground follow. Without it a plate on its way up is still weakly held when
-* the falling plates pull top or lsb down, and is dragged to -0.3 V.
-xgaten gate mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, output nmos off 0.2 to 0.4 ns after the input
-xgatep gate mid vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 um long, gate rise 0.5 ns with 1 unit to 4.8 ns with 15 (ss_cold)
+* a set bit puts the plate at vref. The slow rise holds the output nmos off for up to 3 ns,
+* so plates going to vref move first and plates going to ground follow. Without it a plate on
+* its way up is still weakly held when the falling plates pull top or lsb down, and is dragged
+* to -0.3 V.
+xgaten gate in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, output nmos off 0.2 to 0.4 ns after the input
+xgatep gate in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 2 um long, gate rise 0.5 ns with 1 unit to 4.8 ns with 15 (ss_cold)
 
 * output stage between vref and vss
 * the pmos well is on vdda because a plate can be pushed above vref for a few ns.
