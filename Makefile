@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
 CORNER ?= tt
 
-.PHONY: all venv cosim layout layout-png tables test check signoff dc clean
+.PHONY: all venv cosim layout layout-png tables test check signoff dc crossed clean
 
 all: venv cosim layout tables
 
@@ -49,6 +49,16 @@ signoff: venv cosim
 dc: venv cosim
 	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0
 	cat build/signoff/anidi.sim.dc/spec/dc/$(CORNER)/post.log
+
+# block benches at the crossed corners, four runs at a time; each run's figures in build/crossed/
+CROSSED_CORNERS := sf fs ss_cold_low_passives ff_hot_low_supply
+CROSSED_BENCHES := block_comparator comparator_noise block_bootstrap block_top_switch block_sampling_driver block_ref_driver
+crossed: venv cosim
+	rm -rf build/crossed && mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossed.toml $$0 --corner $$1 --samples 0 --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.log 2>&1 || touch build/crossed/$$0.$$1.failed'
+	grep -h "^[a-z_]* [a-z_]*: " build/crossed/*.log
+	@! ls build/crossed/*.failed 2>/dev/null
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while the converter was built, with its cause and its fix. Figures are from the schematic at the corner named.
+Each failure met while the converter was built, with its cause and its fix. Figures are from the schematic at the corner named, from ``signoff sim`` runs of the bench named, unless the note says otherwise.
 
 Comparator
 ----------
@@ -12,11 +12,43 @@ Operating point at ss_cold
 Delay at ss_cold
    A 0.42 um tail made the ss_cold decision take 13 ns. The tail is 1.5 / 0.18 um now, which gives 6.0 ns and raises the ff_hot noise from 0.289 to 0.309 mV.
 
+Offset over mismatch
+   With an 8 um input pair and a 2 um cross-coupled PMOS pair, the offset of five fixed-seed samples at tt had a sigma of 9.1 mV, so 3 sigma (27 mV) exceeded the 24 mV (10 LSB) that the range leaves at each end. Doubling the input pair alone gave 7.0 mV, and the wider NMOS cross pair did not help. The input pair is 16 um and the PMOS cross pair 4 um now, which gives 6.4 mV (``comparator_offset``, three sigma 17 mV). The input capacitance rose from 4.2 to 8.4 fF a side, which only scales the top-plate voltage now that the input is sampled on the bottom plates. The ss_cold delay is 5.9 ns and the tt noise estimate 0.16 mV.
+
 Power-down leakage
    PMOS at 0.15 um leak 5.8 nA/um at ff_hot, so the comparator alone drew 56 nA. The tail and latch PMOS are 0.18 um long now, and the comparator leaks 4.1 nA.
 
 Latch undershoot
    qb dipped to -0.105 V at ss_cold when q and the comparator output fell together into a lightly loaded node. The 2 fF wire estimate on q and qb keeps the dip at -0.077 V.
+
+Front end
+---------
+
+Range with top-plate sampling
+   With the input sampled on the top plates, the top-plate parasitic attenuated the array but not the input, so the codes covered 2.30 to 2.33 Vpp against the 2.4 Vpp of full scale. The input is sampled on the bottom plates of d10 to d5 now, through the input bus, with the top plates clamped to VCM. The codes cover 2.48 Vpp at every corner (``input_range``).
+
+Top plate below ground while tracking
+   With a minimum 0.42 / 0.15 um top switch, a 1.2 V jump of the bottom plates at the start of tracking pulled top_n to -0.16 V at ss_cold, because the switch (3.5 to 4.4 kOhm) was weak next to the 2 kOhm input path. The top switch is 1 um wide in two fingers now, and the low point is 0.10 V. Settling alone would allow the minimum device.
+
+LSB node above VDDA
+   With the 2 / 0.15 um PMOS of the first LSB reset, 31 LSB units rising in 1 ns at the start of tracking took lsb_n to 1.93 V at ss_cold. The clamp is 6 um in four fingers now, and the node reaches 1.61 V in the block bench.
+
+Top plates dragged below ground at the end of tracking
+   A first sampling driver that opened its transmission gate and enabled its output stage on the same edge joined the bus to VREF or ground for a moment, which dragged the other plates and the floating top plates to -0.29 V at tt and -0.36 V at ss_cold. The sampling driver interlocks its gate and its output stage now (break before make in both directions), and the top plates stay above -0.02 V in the dc bench.
+
+Sampling driver
+   Several failures were met and fixed in the block bench (``block_sampling_driver``):
+
+   * The channel charge of a 0.42 um a unit NMOS in the track gate took the bus and plates to -0.14 V at track fall. The NMOS is 0.15 um a unit and the PMOS 1 um a unit now.
+   * A grounded plate was pushed to -85 mV at track rise, because the PMOS of the track gate turned on before the NMOS conducted. The NMOS closes first and opens last now.
+   * The series NMOS of the output stage had its gate coupled to 2.2 V by the plate swing. It sits on the ground side of the stack now.
+   * The inner nodes of a three-input NAND fell to -0.5 V because the toggling gate signal drove the middle device. That device sits next to the output now, and the other stacks are ordered the same way.
+   * A plate going to VREF was drained and its neighbours went to -0.24 V, because the gate rose while the series NMOS still conducted. The gate is released only after the series NMOS is off.
+   * The falling gate coupled through the output NMOS into the plate at track fall (-0.14 V). The output NMOS is 0.2 um a unit and the series NMOS 1 um a unit now.
+   * The series NMOS still conducted below threshold when the track gate closed at ff_hot (24 uA from bus to ground). A minimum NMOS now pulls its gate to ground once the inverter after it switches.
+   * The d5 plate fell to -0.10 V at ff_hot while the start code moved the top plate. Small drivers release more slowly now (a pull-down of up to 16 um length).
+
+   Internal logic nodes of the driver still overshoot to 2.03 V at ff_hot (VDDA + 0.14 V) and stack nodes dip to -0.18 V while switching. The plates and the bus stay inside -0.1 V and VDDA + 0.1 V. This stays open for the layout of the driver.
 
 Sampling switch and LSB reset
 -----------------------------
@@ -61,13 +93,31 @@ Output PMOS well
    With its well on VREF, a plate pushed to 1.6 V forward-biased the drain junction. The well is on VDDA, and the device is 0.6 um a unit.
 
 Reference decoupling
-   The 1 nH and 0.5 Ohm of the package ring out with a 4 ns time constant whatever the decoupling, so the 15.5 pF decap is sized for the first dip and not for settling.
+   The 1 nH and 0.5 Ohm of the package ring out with a 4 ns time constant whatever the decoupling, so the 15.5 pF decap was sized for the first dip and not for settling. See *Simulation cost* for the damped networks that replaced it.
 
 LSB node at the start of tracking
    When the array moved to its sampling state on the same edge that closed the sampling switches and the LSB reset, lsb_n was driven while its reset closed and dipped to -0.28 V at tt (-0.32 V at ff_hot). The top plate was pulled about 0.2 V below a low input in the same way. The sequencer now moves the array on falling edge 0, while both nodes still float, and closes the switches one period later, so tracking lasts 125 ns.
 
 Nodes in reset
    With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track, about 250 ns after power-up. The switches and the LSB reset are closed while RST_N is low now (PD still opens them), and after reset the array moves only while the nodes float at edge 0 of a frame. Below -0.1 V remain only the first 4 ns of a bench, while the bridges bring every logic output from 0 to its first value.
+
+Capacitor array layout
+----------------------
+
+Coupling from lsb to top
+   The first drawing put 3.0 fF between lsb and top besides the bridge, from adjacent top and lsb met4 rows and an lsb spine beside the ends of the top fingers, so d4 to d0 came to 39.4 LSB and the array's code error to about 7.5 LSB. Grounded met4 shields run between the top and lsb rows now, and the two lsb halves are joined outside the ring. The coupling is 0.49 fF, which is the bridge's own rim.
+
+Stray weight on single bits
+   The bridge plate couples about 0.1 fF to each neighbouring plate, and a met4 strap that rejoined a top row passed next to the d6 and d8 plates, so d0 and d2 read about 0.35 LSB high and d8 0.3 fF high. The bridge sits at the end of a row with the ring and the spare dummy on two of its sides now, the strap is gone, and no bit lane runs under the bridge plate.
+
+Array bench without a supply
+   The first array bench did not use {vdd}, which the locked corners set, and signoff refused the run. The precharge switches are driven from a {vdd} pulse now.
+
+Simulation cost
+---------------
+
+Undamped package
+   Three conversions of the dc deck at tt took 47,858 timepoints (15,072 rejected) and 81.7 s of analysis time, because the bench's 1 nH and 0.5 Ohm against 15.5 pF of VREF decoupling rang at about 1.3 GHz with a Q near 16 after every DAC step, and VDDA had no decoupling beyond device capacitance. The macro decouples both now through kit resistors that damp the 1 nH: VREF with 10 pF direct and 60 pF behind 7 Ohm (damping factor about 0.9), VDDA with 5 pF direct and 40 pF behind 9 Ohm. The same three conversions took 10,869 timepoints (1,916 rejected) and 17.7 s. The 13 conversions of the dc bench at tt took 5 min 33 s of CPU before and 1 min 37 s after, with every code within 0.01 LSB of the undamped run.
 
 Logic in ngspice
 ----------------
