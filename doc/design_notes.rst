@@ -48,7 +48,9 @@ Sampling driver
    * The series NMOS still conducted below threshold when the track gate closed at ff_hot (24 uA from bus to ground). A minimum NMOS now pulls its gate to ground once the inverter after it switches.
    * The d5 plate fell to -0.10 V at ff_hot while the start code moved the top plate. Small drivers release more slowly now (a pull-down of up to 16 um length).
 
-   Internal logic nodes of the driver still overshoot to 2.03 V at ff_hot (VDDA + 0.14 V) and stack nodes dip to -0.18 V while switching. The plates and the bus stay inside -0.1 V and VDDA + 0.1 V. This stays open for the layout of the driver.
+   * Inner nodes overshot to 2.03 V at ff_hot and dipped to -0.18 V. A released close_b was lifted by the channel charge of xclose_p2, which is 0.15 um long now with 2 fF on close_b. The channel of xpass_bn1 charged pass_mid and lifted pass, and that device is minimum width now. hold_mid floated at ground when the last device of its stack turned off, and the stack order is swapped, with a wider xpull_bp to hold pull_b against the new coupling. foot floated whenever the output NMOS was off and xpull switched, and a MIM of about 2 fF a unit holds it now.
+
+   After these fixes the inner nodes stay between -0.091 V and 1.898 V at tt and ss_cold, but the gate node of the 8-unit driver still peaks at 1.994 V at ff_hot, 4 mV above VDDA + 0.1 V, at track fall: an input-low plate floats until xpull turns on, the d10 plate going to VREF lifts it by about 0.5 V through the top plate, and that reaches gate through the output NMOS, which only the 2 um xgate_slow holds high. This stays open in ``signoff/pending``. The plates and the bus stay between -0.061 V and 1.61 V.
 
 Sampling switch and LSB reset
 -----------------------------
@@ -75,7 +77,7 @@ LSB reset well
    With the PMOS well on VREF, its drain junction was forward-biased when lsb_p reached 1.46 V, and lsb_p drifted 1.1 mV at ff_hot. The well is on VDDA.
 
 Boosted devices at the sample edge (open)
-   At ff_hot, on_gate to gate of the connect PMOS reaches 1.90 V, 11 to 15 mV above VDDA, for about 30 ps at the rising edge of sample, from edge coupling. In track the largest voltage across a boosted channel is 1.59 V. The stress limit of the boosted devices is checked again with the corners.
+   In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. The next attempt is a slower copy of sample on xstart and a slower fall of pull_on. The item stays open in ``signoff/pending``.
 
 Array and reference drivers
 ---------------------------
@@ -118,6 +120,71 @@ Simulation cost
 
 Undamped package
    Three conversions of the dc deck at tt took 47,858 timepoints (15,072 rejected) and 81.7 s of analysis time, because the bench's 1 nH and 0.5 Ohm against 15.5 pF of VREF decoupling rang at about 1.3 GHz with a Q near 16 after every DAC step, and VDDA had no decoupling beyond device capacitance. The macro decouples both now through kit resistors that damp the 1 nH: VREF with 10 pF direct and 60 pF behind 7 Ohm (damping factor about 0.9), VDDA with 5 pF direct and 40 pF behind 9 Ohm. The same three conversions took 10,869 timepoints (1,916 rejected) and 17.7 s. The 13 conversions of the dc bench at tt took 5 min 33 s of CPU before and 1 min 37 s after, with every code within 0.01 LSB of the undamped run.
+
+Wake-up against its 0.5 LSB aim
+-------------------------------
+
+The wakeup row reads 0.54 LSB at tt, 0.55 LSB at ss_cold and 0.48 LSB at ff_hot, inside the 1 LSB limit but not the 0.5 LSB aim at two corners. The cause is the quantization of a single code, not the wake-up. The codes after release at tt are 953.66, 952.84, 953.34, 953.16 and 953.16 LSB, and the four settled codes alone spread by 0.5 LSB with their dithers. A copy of the tt run that also wrote the top-plate residue after the last decision of each conversion gave -0.86, -2.65, -1.56, -1.95 and -1.95 mV. Taking the raw code less the residue (about 2.2 mV a LSB at the top plates, 2.4 V over 1,090 LSB of array and parasitic) as the input plus its dither, the first conversion after release lands within 0.01 LSB of the last two and within 0.2 LSB of all four, which is the spread that the weights of different bit patterns give. No circuit change can move the row below the quantization of one code, so the aim stays missed at tt and ss_cold.
+
+Crossed corners
+---------------
+
+Every block bench was run once at the crossings that the specification's ranges allow, outside the sign-off, with ``make crossed`` (``benches/crossed.toml``): sf and fs at 1.8 V and 27 C, ss at 1.71 V and -40 C with low resistors and capacitors, and ff at 1.71 V and 85 C with low resistors and capacitors. The array alone was not run there, because it holds no transistor and its capacitor corners are those of ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block bench
+     - Figure
+     - sf
+     - fs
+     - ss, -40 C, low passives
+     - ff, 85 C, 1.71 V
+     - Budget
+   * - block_comparator
+     - delay at 0.5 LSB (ns)
+     - 2.89
+     - 2.06
+     - 4.99
+     - 1.80
+     - 10
+   * - comparator_noise
+     - noise, .noise estimate (mV)
+     - 0.15
+     - 0.17
+     - 0.12
+     - 0.24
+     - 0.5
+   * - block_bootstrap
+     - largest voltage across a boosted device (V)
+     - 1.818
+     - 1.812
+     - 1.724
+     - 1.723
+     - VDDA
+   * - block_top_switch
+     - lowest and highest top and LSB node (V)
+     - 0.012 to 1.55
+     - 0.013 to 1.50
+     - 0.020 to 1.57
+     - 0.020 to 1.48
+     - -0.1 to VDDA + 0.1
+   * - block_sampling_driver
+     - lowest plate (V), trial settling (ns)
+     - -0.095, 4.9
+     - -0.065, 4.0
+     - -0.086, 6.1
+     - -0.068, 4.4
+     - -0.1, 20
+   * - block_ref_driver
+     - settling (ns), delay (ns)
+     - 4.6, 2.6
+     - 4.1, 2.4
+     - 4.9, 3.0
+     - 4.9, 2.8
+     - 20, 5
+
+No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*). The lowest sampling-driver plate at sf is 5 mV inside the -0.1 V floor, which is the smallest margin met at any corner.
 
 Logic in ngspice
 ----------------

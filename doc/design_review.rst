@@ -98,7 +98,7 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
      - Parasitic capacitance on the LSB node lowers d4 to d0 below d5, which opens gaps that no weight closes.
      - Serious
      - The bridge is 2.05 x 2.05 um, so d4 to d0 weigh at least 31 LSB with up to 11.5 fF on the LSB node. The LSB node is budgeted at 8 fF.
-     - Row ``lsb_array_coverage`` (dc bench, from the array netlist that the run simulates) at every corner: 32.1 LSB on the schematic. It will read the extracted array once drawn.
+     - Row ``lsb_array_coverage`` (dc bench, from the extracted array that the run simulates) at every corner, 31.4 LSB or more.
    * - S4
      - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stopped at 90%.
      - Serious

@@ -32,16 +32,18 @@ xpull_p pull drive_b pull_up vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.121
 xpull_n pull drive_b pull_down vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xpull_slown pull_down vdda vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lslow} ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always on, 16 um long for one unit, 4 um from four units
 xpull_fast pull_down pull_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, takes pull from about 0.6 V to ground once pull_b rises
-xpull_bp pull_b pull vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pull_b waits for pull below about 0.6 V
+xpull_bp pull_b pull vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ weak, pull_b waits for pull below about 0.6 V, 0.84 um holds pull_b against xhold_n2
 xpull_bn pull_b pull vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong, pull_b waits for pull below about 0.6 V
 
 * hold = nand(drive_b, pull_b)
 * at track rise gate may rise only once xpull is off. Otherwise a plate at vref is pulled toward
 * ground for a few ns and drags its neighbours below ground through the top plate.
+* drive_b falls first at track fall, so its device sits next to vss and hold_mid charges up before
+* it floats. The other order left hold_mid at ground and pull_b kicked it to -0.16 V.
 xhold_p1 hold drive_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast rise at track fall
 xhold_p2 hold pull_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xhold_n1 hold drive_b hold_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width
-xhold_n2 hold_mid pull_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width
+xhold_n1 hold_mid drive_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width
+xhold_n2 hold pull_b hold_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its channel follows hold at track fall and couples into pull_b
 xhold_bp hold_b hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xhold_bn hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
@@ -60,7 +62,7 @@ xgaten gate_mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * gate toggles through the conversion, so its device sits next to close_b, which is held high
 * then. In the middle of the stack it pulled the floating inner nodes to -0.5 V.
 xclose_p1 close_b track vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a faster close_b kicked pass to 2 V
-xclose_p2 close_b hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xclose_p2 close_b hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short, its channel charge lifted a released close_b to 2.03 V before gate rose
 xclose_n1 close_b gate close_mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
 xclose_n2 close_mid1 hold_b close_mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
 xclose_n3 close_mid2 track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stack of three
@@ -72,14 +74,19 @@ xpassp pass close_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as
 xpassn pass close_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast fall, the nor waits on it
 xpass_bp1 pass_b track vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ opens the pmos one stage before the nmos
 xpass_bp2 pass_b pass vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpass_bn1 pass_b pass pass_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width
+xpass_bn1 pass_b pass pass_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its channel charges pass_mid at track fall and lifted pass to 2.03 V at 0.84 um
 xpass_bn2 pass_mid track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width
+
+* foot load
+* foot floats whenever xoutn is off and xpull switches, and at track fall the falling gate
+* injects into it through xoutn. The capacitor keeps those kicks above -0.1 V.
+xcfoot foot vss sky130_fd_pr__cap_mim_m3_1 w={max(1.4, sqrt(units))} l={max(1.4, sqrt(units))} $ about 2 fF a unit, 4 fF for one unit
 
 * estimated wire loads
 cgate gate vss 2f
 cpass pass vss 1f
 cpass_b pass_b vss 1f
-cclose_b close_b vss 1f
+cclose_b close_b vss 2f
 cdrive drive vss 1f
 cdrive_b drive_b vss 1f
 cpull pull vss 1f

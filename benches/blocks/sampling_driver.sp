@@ -125,6 +125,18 @@ save @m.xd6.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd6.xtrackp.msky130_fd_pr__p
 + @m.xd6.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd6.xpull.msky130_fd_pr__nfet_01v8[id]
 save @m.xd5.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd5.xtrackp.msky130_fd_pr__pfet_01v8[id]
 + @m.xd5.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd5.xpull.msky130_fd_pr__nfet_01v8[id]
+save v(xd10.drive_mid) v(xd10.drive) v(xd10.drive_b) v(xd10.pull_up) v(xd10.pull) v(xd10.pull_down) v(xd10.pull_b) v(xd10.hold) v(xd10.hold_mid) v(xd10.hold_b)
+save v(xd10.gate_up) v(xd10.gate) v(xd10.gate_mid) v(xd10.close_b) v(xd10.close_mid1) v(xd10.close_mid2) v(xd10.pass) v(xd10.pass_b) v(xd10.pass_mid) v(xd10.foot)
+save v(xd9.drive_mid) v(xd9.drive) v(xd9.drive_b) v(xd9.pull_up) v(xd9.pull) v(xd9.pull_down) v(xd9.pull_b) v(xd9.hold) v(xd9.hold_mid) v(xd9.hold_b)
+save v(xd9.gate_up) v(xd9.gate) v(xd9.gate_mid) v(xd9.close_b) v(xd9.close_mid1) v(xd9.close_mid2) v(xd9.pass) v(xd9.pass_b) v(xd9.pass_mid) v(xd9.foot)
+save v(xd8.drive_mid) v(xd8.drive) v(xd8.drive_b) v(xd8.pull_up) v(xd8.pull) v(xd8.pull_down) v(xd8.pull_b) v(xd8.hold) v(xd8.hold_mid) v(xd8.hold_b)
+save v(xd8.gate_up) v(xd8.gate) v(xd8.gate_mid) v(xd8.close_b) v(xd8.close_mid1) v(xd8.close_mid2) v(xd8.pass) v(xd8.pass_b) v(xd8.pass_mid) v(xd8.foot)
+save v(xd7.drive_mid) v(xd7.drive) v(xd7.drive_b) v(xd7.pull_up) v(xd7.pull) v(xd7.pull_down) v(xd7.pull_b) v(xd7.hold) v(xd7.hold_mid) v(xd7.hold_b)
+save v(xd7.gate_up) v(xd7.gate) v(xd7.gate_mid) v(xd7.close_b) v(xd7.close_mid1) v(xd7.close_mid2) v(xd7.pass) v(xd7.pass_b) v(xd7.pass_mid) v(xd7.foot)
+save v(xd6.drive_mid) v(xd6.drive) v(xd6.drive_b) v(xd6.pull_up) v(xd6.pull) v(xd6.pull_down) v(xd6.pull_b) v(xd6.hold) v(xd6.hold_mid) v(xd6.hold_b)
+save v(xd6.gate_up) v(xd6.gate) v(xd6.gate_mid) v(xd6.close_b) v(xd6.close_mid1) v(xd6.close_mid2) v(xd6.pass) v(xd6.pass_b) v(xd6.pass_mid) v(xd6.foot)
+save v(xd5.drive_mid) v(xd5.drive) v(xd5.drive_b) v(xd5.pull_up) v(xd5.pull) v(xd5.pull_down) v(xd5.pull_b) v(xd5.hold) v(xd5.hold_mid) v(xd5.hold_b)
+save v(xd5.gate_up) v(xd5.gate) v(xd5.gate_mid) v(xd5.close_b) v(xd5.close_mid1) v(xd5.close_mid2) v(xd5.pass) v(xd5.pass_b) v(xd5.pass_mid) v(xd5.foot)
 * settling is read to 1 mV of 1.2 V, finer than the default reltol
 option reltol=1e-4
 tran 0.1n 5000n 0 0.5n
@@ -219,6 +231,250 @@ let bus_max_v = vecmax(v(bus))
 let top_min_v = vecmin(v(top))
 let top_max_v = vecmax(v(top))
 
+* extremes over every inner node of every driver
+let inner_min_v = vecmin(v(xd10.drive))
+let inner_max_v = vecmax(v(xd10.drive))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd10.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd10.foot)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd9.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd9.foot)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd8.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd8.foot)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd7.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd7.foot)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd6.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd6.foot)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_down)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_down)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate_up)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate_up)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_mid1)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_mid1)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_mid2)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_mid2)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass_b)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass_b)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass_mid)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass_mid)))
+let inner_min_v = min(inner_min_v, vecmin(v(xd5.foot)))
+let inner_max_v = max(inner_max_v, vecmax(v(xd5.foot)))
+
 * vdda power of the six drivers at 1 MS/s, frames 1 to 3
 meas tran ivdda avg i(vvdda) from=1020n to=4020n
 let power_vdda_uw = -ivdda*vdd_level*1e6
@@ -247,6 +503,8 @@ echo "bus_min_v = $&bus_min_v"
 echo "bus_max_v = $&bus_max_v"
 echo "top_min_v = $&top_min_v"
 echo "top_max_v = $&top_max_v"
+echo "inner_min_v = $&inner_min_v"
+echo "inner_max_v = $&inner_max_v"
 echo "power_vdda_uw = $&power_vdda_uw"
 echo "pd_vdda_na = $&pd_vdda_na"
 echo "pd_vref_na = $&pd_vref_na"
