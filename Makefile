@@ -43,10 +43,10 @@ test: venv cosim
 
 check: all test signoff
 
-signoff: venv cosim
+signoff: venv cosim layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-dc: venv cosim
+dc: venv cosim layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0
 	cat build/signoff/anidi.sim.dc/spec/dc/$(CORNER)/post.log
 

@@ -50,7 +50,7 @@ Sampling driver
 
    * Inner nodes overshot to 2.03 V at ff_hot and dipped to -0.18 V. A released close_b was lifted by the channel charge of xclose_p2, which is 0.15 um long now with 2 fF on close_b. The channel of xpass_bn1 charged pass_mid and lifted pass, and that device is minimum width now. hold_mid floated at ground when the last device of its stack turned off, and the stack order is swapped, with a wider xpull_bp to hold pull_b against the new coupling. foot floated whenever the output NMOS was off and xpull switched, and a MIM of about 2 fF a unit holds it now.
 
-   After these fixes the inner nodes stay between -0.091 V and 1.898 V at tt and ss_cold, but the gate node of the 8-unit driver still peaks at 1.994 V at ff_hot, 4 mV above VDDA + 0.1 V, at track fall: an input-low plate floats until xpull turns on, the d10 plate going to VREF lifts it by about 0.5 V through the top plate, and that reaches gate through the output NMOS, which only the 2 um xgate_slow holds high. This stays open in ``signoff/pending``. The plates and the bus stay between -0.061 V and 1.61 V.
+   After these fixes the gate node of the 8-unit driver still peaked at 1.994 V at ff_hot at track fall, because an input-low plate floats until xpull turns on, the d10 plate going to VREF lifts it by about 0.5 V through the top plate, and that reaches gate through the output NMOS, which only the 2 um xgate_slow holds high. hold_b reached 1.826 V at ss_cold, 16 mV above VDDA + 0.1 V, by a path not traced. The gate node now carries 3 fF below 9 units (2 fF on the larger drivers, whose delay sets the budget) and hold_b 3 fF. The inner nodes stay between -0.091 V and 1.894 V at tt, -0.081 V and 1.805 V at ss_cold, and -0.083 V and 1.986 V at ff_hot, so the margin to VDDA + 0.1 V is only 4 to 6 mV at every corner. The plates and the bus stay between -0.061 V and 1.58 V.
 
 Sampling switch and LSB reset
 -----------------------------
@@ -77,7 +77,7 @@ LSB reset well
    With the PMOS well on VREF, its drain junction was forward-biased when lsb_p reached 1.46 V, and lsb_p drifted 1.1 mV at ff_hot. The well is on VDDA.
 
 Boosted devices at the sample edge (open)
-   In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. The next attempt is a slower copy of sample on xstart and a slower fall of pull_on. The item stays open in ``signoff/pending``.
+   In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. A second attempt drove xstart from a slower copy of sample, or from release_b, and opened a window in which on_gate or gate floats, which reached 1.95 to 2.21 V, and with nothing else moving the falling pull_on alone pulled gate and clamp to -95 mV through the overlap of xpull after it had turned off. The whole turn-on sequence needs reordering (gate held by a small device other than xpull until xconnect conducts, the overlap charge of xpull cancelled from release_b, and only then a slower xstart). The item stays open in ``signoff/pending``.
 
 Array and reference drivers
 ---------------------------
@@ -171,11 +171,18 @@ Every block bench was run once at the crossings that the specification's ranges 
      - -0.1 to VDDA + 0.1
    * - block_sampling_driver
      - lowest plate (V), trial settling (ns)
-     - -0.095, 4.9
-     - -0.065, 4.0
-     - -0.086, 6.1
-     - -0.068, 4.4
+     - -0.069, 4.9
+     - -0.050, 4.0
+     - -0.064, 6.2
+     - -0.050, 4.3
      - -0.1, 20
+   * - block_sampling_driver
+     - highest inner node (V)
+     - 1.887
+     - 1.900
+     - 1.807
+     - 1.804
+     - VDDA + 0.1
    * - block_ref_driver
      - settling (ns), delay (ns)
      - 4.6, 2.6
@@ -184,7 +191,7 @@ Every block bench was run once at the crossings that the specification's ranges 
      - 4.9, 2.8
      - 20, 5
 
-No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*). The lowest sampling-driver plate at sf is 5 mV inside the -0.1 V floor, which is the smallest margin met at any corner.
+No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*). The inner nodes of the sampling driver reach 1.8998 V at fs, 0.2 mV inside VDDA + 0.1 V, which is the smallest margin met at any corner.
 
 Logic in ngspice
 ----------------

@@ -83,7 +83,7 @@ xpass_bn2 pass_mid track vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436
 xcfoot foot vss sky130_fd_pr__cap_mim_m3_1 w={max(1.4, sqrt(units))} l={max(1.4, sqrt(units))} $ about 2 fF a unit, 4 fF for one unit
 
 * estimated wire loads
-cgate gate vss 2f
+cgate gate vss {units > 8 ? 2e-15 : 3e-15} $ 3 fF below 9 units, a floating plate kicked gate to 1.994 V through xoutn at ff_hot with 2 fF
 cpass pass vss 1f
 cpass_b pass_b vss 1f
 cclose_b close_b vss 2f
@@ -92,6 +92,6 @@ cdrive_b drive_b vss 1f
 cpull pull vss 1f
 cpull_b pull_b vss 1f
 chold hold vss 1f
-chold_b hold_b vss 1f
+chold_b hold_b vss 3f $ 1 fF let hold_b reach 1.83 V at ss_cold
 
 .ends sampling_driver

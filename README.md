@@ -15,7 +15,7 @@ ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices.
  VREF --+-- [vref_decap]   +-- [vcm_divider] --> vcm             VDDA -- [vdda_decap]
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The estimator, the corrected output DOUT, the Python model and the datasheet are not built yet; `signoff/pending` lists them with every other open item.
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The estimator, the corrected output DOUT, the Python model and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Results
 
@@ -37,7 +37,7 @@ The commands below need the tools listed under *Tools* on the PATH and `PDK_ROOT
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make, g++, Python 3.11 with numpy, scipy, pytest and gdstk, the sky130A kit, and `signoff`, the sign-off command, which draws nothing itself: it runs the benches at every corner, checks the drawn array with DRC and LVS, extracts it, and judges each figure against the locked limits in `signoff/anidi.limits.toml` and `signoff/cdac.limits.toml`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make, g++, Python 3.11 with numpy, scipy, pytest and gdstk (installed from PyPI into `build/venv` by the Makefile), the sky130A kit, and `signoff`, the sign-off command. It runs the benches at every corner, checks the drawn array with DRC and LVS, extracts it, and judges each figure against the locked limits in `signoff/anidi.limits.toml` and `signoff/cdac.limits.toml`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Simulation cost
 
