@@ -124,7 +124,7 @@ Undamped package
 Wake-up against its 0.5 LSB aim
 -------------------------------
 
-The wakeup row reads 0.54 LSB at tt, 0.55 LSB at ss_cold and 0.48 LSB at ff_hot, inside the 1 LSB limit but not the 0.5 LSB aim at two corners. The cause is the quantization of a single code, not the wake-up. The codes after release at tt are 953.66, 952.84, 953.34, 953.16 and 953.16 LSB, and the four settled codes alone spread by 0.5 LSB with their dithers. A copy of the tt run that also wrote the top-plate residue after the last decision of each conversion gave -0.86, -2.65, -1.56, -1.95 and -1.95 mV. Taking the raw code less the residue (about 2.2 mV a LSB at the top plates, 2.4 V over 1,090 LSB of array and parasitic) as the input plus its dither, the first conversion after release lands within 0.01 LSB of the last two and within 0.2 LSB of all four, which is the spread that the weights of different bit patterns give. No circuit change can move the row below the quantization of one code, so the aim stays missed at tt and ss_cold.
+In the clean-clone run of ``.ci/run`` the wakeup row reads 0.29 LSB at tt, 0.55 LSB at ss_cold and 0.51 LSB at ff_hot, inside the 1 LSB limit but not the 0.5 LSB aim at two corners. The cause is the quantization of a single code, not the wake-up. A tt run before the last change to the sampling driver read 0.54 LSB, with codes after release of 953.66, 952.84, 953.34, 953.16 and 953.16 LSB, and the four settled codes alone spread by 0.5 LSB with their dithers. A copy of that run that also wrote the top-plate residue after the last decision of each conversion gave -0.86, -2.65, -1.56, -1.95 and -1.95 mV. Taking the raw code less the residue (about 2.2 mV a LSB at the top plates, 2.4 V over 1,090 LSB of array and parasitic) as the input plus its dither, the first conversion after release lands within 0.01 LSB of the last two and within 0.2 LSB of all four, which is the spread that the weights of different bit patterns give. No circuit change can move the row below the quantization of one code, and the last driver change moved it from 0.54 to 0.29 LSB at tt by quantization alone, so the aim stays missed at ss_cold and ff_hot.
 
 Crossed corners
 ---------------

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D3 come from simulation of the first converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
-"Schematic" figures come from ``signoff run signoff/anidi.toml`` in CI. Rows whose part is not built yet are in ``signoff/pending``.
+Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. Rows whose part is not built yet are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,8 +112,8 @@ The plan was reviewed against the specification before design (rows R1 to R14), 
    * - D2
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
-     - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 341 uA in power-down at ff_hot.
-     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.13 to 0.39 LSB at the three corners, schematic, in the fault run of ``signoff run``). Against powerdown_current it is caught in ``signoff run``.
+     - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 342 uA in power-down at ff_hot.
+     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.29 to 0.51 LSB at the three corners, extracted array, in the fault run of ``signoff run``). Against powerdown_current it is caught in ``signoff run``.
    * - D3
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor

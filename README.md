@@ -19,7 +19,33 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-RESULTS
+The figures below come from `signoff run` as `.ci/run` ran it on a clean clone of commit 65da9f3 on 2026-12-20. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| dc_linearity: worst code error at 8 DC inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.83 | 0.66 | 0.89 | extracted array |
+| dc_linearity_mismatch: the same in 5 fixed-seed mismatch samples at tt | at most 1.5 LSB | 0.44 to 0.65 | | | extracted array |
+| sine_burst: SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 58.6 | | | extracted array |
+| wakeup: first code after 100 us of power-down against the next four | at most 1 LSB | 0.29 | 0.55 | 0.51 | extracted array |
+| comparator_noise: input-referred noise, a .noise estimate | at most 0.5 mV | 0.16 | 0.11 | 0.24 | schematic |
+| power: VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 13.1 | | | extracted array |
+| powerdown_current: VDDA and VREF in power-down | at most 2 uA | | | 0.39 | extracted array |
+| array_linearity: the drawn array alone, 8 codes against the endpoint line | at most 1.5 LSB | 0.40 | 0.48 | 0.28 | extracted array |
+| DRC (KLayout and Magic) and LVS (Netgen) of the drawn array | clean, matched | clean, matched | | | layout |
+
+The project's own rows, from the same run:
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| input_range: differential input that the codes cover | at least 2.4 Vpp | 2.481 | 2.481 | 2.480 | extracted array |
+| overrange_low and overrange_high: raw codes at -105% and +105% | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | extracted array |
+| dither_reach: raw-code shift of one input at dithers 3.5 LSB apart, against the dither | at most 1 LSB | 0.03 | 0.64 | 0.70 | extracted array |
+| lsb_array_coverage: d4 to d0 against d5 at 32 LSB | at least 31 LSB | 31.55 | 31.63 | 31.44 | extracted array |
+| node_floor_dc and node_ceiling_dc: lowest of top_p, top_n, lsb_p, lsb_n, and VDDA less the highest, in the dc frames | at least -0.1 V each | 0.000, 0.243 | -0.019, 0.187 | 0.012, 0.257 | extracted array |
+| node_floor_wakeup and node_ceiling_wakeup: the same through power-down and wake-up | at least -0.1 V each | 0.070, 0.243 | 0.053, 0.272 | 0.085, 0.258 | extracted array |
+| comparator_offset: mean plus and minus 3 sigma over 5 fixed-seed samples at tt | within 24 mV (10 LSB) | -21.2 to 17.0 | | | schematic |
+
+The DC inputs run from -1.195 V to +1.195 V differential. The codes cover 2.48 Vpp, because only d10 to d5 (992 of 1023 LSB) take the input while the LSB sub-array tracks at VREF, and a zero input lands on code 508 plus half the dither.
 
 ## Using it
 
@@ -41,7 +67,30 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## Simulation cost
 
-CPU
+The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step.
+
+The clean-clone run of `.ci/run` on 2026-12-20 (commit 65da9f3, 8 cores) took 44 min 36 s of wall time and 184 CPU-minutes: about 1 min to build and test, 22 min for the rows of `signoff/anidi.toml`, 22 min for its planted faults, and 10 s for `signoff/cdac.toml`. That misses the aim of 170 CPU-minutes, so a 2-core machine would need about 93 min. The times below are the wall times of single-threaded runs on the loaded machine, read from the run folders of that run.
+
+| Bench | Conversions | Runs | Minutes a run | CPU-minutes |
+|---|---|---|---|---|
+| dc | 13 | 3 corners and 5 mismatch samples | 5.1 to 5.8 | 43.5 |
+| sine | 33 | tt | 15.5 | 15.5 |
+| wakeup | 8, and 100 us of power-down | 3 corners | 15.6 to 16.9 | 48.4 |
+| wakeup, planted fault | 8, and 100 us of power-down | 3 corners | 20.3 to 21.6 | 63.2 |
+| powerdown | 3, and 30 us of power-down | ff_hot, and once more for the planted fault | 4.1 and 5.5 | 9.6 |
+| power | 5 | tt | 2.5 | 2.5 |
+| comparator_offset, comparator_noise | none | 5 samples, 3 corners | 0.2 | 1.1 |
+
+One conversion cost about 25 s of CPU in that run. The first converter with damped decoupling took 7.5 s a conversion on a lightly loaded machine. The twelve sampling drivers, 40 transistors each for their interlocks, raised the converter from about 230 to about 620 transistors. The wakeup bench spends most of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 5 ns maximum step there saved about a quarter of its time but moved one code and the tt wakeup figure from 0.29 to 0.54 LSB, so it is not used.
+
+The reference and supply decoupling is damped inside the macro (`vref_decap`, `vdda_decap`), because the package's 1 nH and 0.5 Ohm against undamped decoupling rang at about 1.3 GHz and held ngspice's step near 44 ps. Measured on three conversions of the dc deck at tt on the first converter, before the front end changed:
+
+| Decoupling | Timepoints (rejected) | Analysis time | dc bench at tt, 13 conversions |
+|---|---|---|---|
+| undamped, 15.5 pF on VREF | 47,858 (15,072) | 81.7 s | 5 min 33 s of CPU |
+| damped, VREF 10 pF and 60 pF behind 7 Ohm, VDDA 5 pF and 40 pF behind 9 Ohm | 10,869 (1,916) | 17.7 s | 1 min 37 s of CPU |
+
+Every code of the dc bench at tt stayed within 0.01 LSB of the undamped run.
 
 ## Layout of the repository
 
