@@ -19,7 +19,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-The figures below come from `signoff run` as `.ci/run` ran it on a clean clone of commit 65da9f3 on 2026-12-20. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+The figures below come from `signoff run` as `.ci/run` ran it on clean clones of commits 65da9f3 and e7f0b74 on 2026-12-20, which gave equal figures. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step.
 
-The clean-clone run of `.ci/run` on 2026-12-20 (commit 65da9f3, 8 cores) took 44 min 36 s of wall time and 184 CPU-minutes: about 1 min to build and test, 22 min for the rows of `signoff/anidi.toml`, 22 min for its planted faults, and 10 s for `signoff/cdac.toml`. That misses the aim of 170 CPU-minutes, so a 2-core machine would need about 93 min. The times below are the wall times of single-threaded runs on the loaded machine, read from the run folders of that run.
+Two clean-clone runs of `.ci/run` on 2026-12-20 on the same 8-core machine gave equal figures. The first (commit 65da9f3) took 44 min 36 s of wall time and 184 CPU-minutes: about 1 min to build and test, 22 min for the rows of `signoff/anidi.toml`, 22 min for its planted faults, and 10 s for `signoff/cdac.toml`. The second (commit e7f0b74, which changed only the README, the notes and the pending list) took 54 min 34 s and 235 CPU-minutes, because every run took about 1.4 times as long. Both miss the aim of 170 CPU-minutes, so a 2-core machine would need 93 min or more. signoff starts the runs in the order of the rows, so the eight dc runs go first and the sine burst and the three wakeup runs start after them. The times below are the wall times of single-threaded runs on the loaded machine in the first run, read from its run folders.
 
 | Bench | Conversions | Runs | Minutes a run | CPU-minutes |
 |---|---|---|---|---|
