@@ -34,7 +34,7 @@ LSB node above VDDA
    With the 2 / 0.15 um PMOS of the first LSB reset, 31 LSB units rising in 1 ns at the start of tracking took lsb_n to 1.93 V at ss_cold. The clamp is 6 um in four fingers now, and the node reaches 1.61 V in the block bench.
 
 Top plates dragged below ground at the end of tracking
-   A first sampling driver that opened its transmission gate and enabled its output stage on the same edge joined the bus to VREF or ground for a moment, which dragged the other plates and the floating top plates to -0.29 V at tt and -0.36 V at ss_cold. The sampling driver interlocks its gate and its output stage now (break before make in both directions), and the top plates stay above -0.02 V in the dc bench.
+   A first sampling driver that opened its transmission gate and enabled its output stage on the same edge joined the bus to VREF or ground for a moment, which dragged the other plates and the floating top plates to -0.29 V at tt and -0.36 V at ss_cold. The sampling driver interlocks its gate and its output stage now (break before make in both directions), and the top plates stay above -0.02 V in the dc bench. With that first driver the dither pair of the dc bench also read 1.55 LSB apart from its dither at ss_cold, and with the interlocked driver it reads 0.64 LSB.
 
 Sampling driver
    Several failures were met and fixed in the block bench (``block_sampling_driver``):
@@ -216,6 +216,9 @@ Comparator delay bench
 
 Hold-step accuracy
    At reltol = 1e-4 the hold step of the sampling switch moved by 0.3 mV between runs. The switch bench runs at 1e-5, and 1e-6 agrees with it within 5 uV.
+
+Stale logic library
+   After the sequencer's ports changed, converter benches run from a checkout whose d_cosim library had been built before the change gave codes that did not rise with the input, because ``signoff sim`` does not rebuild the library. ``make dc`` and ``make check`` build it first, and a bench run by hand must follow ``make cosim``.
 
 Control-language traps
    ``vector(n)`` holds 0 to n-1, not zeros, which added the frame number to every decision word, and ``<`` inside ``if`` and ``while`` is read as a redirection. The benches use ``vector(n) * 0`` and ``lt``.
