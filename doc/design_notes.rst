@@ -36,21 +36,30 @@ LSB node above VDDA
 Top plates dragged below ground at the end of tracking
    A first sampling driver that opened its transmission gate and enabled its output stage on the same edge joined the bus to VREF or ground for a moment, which dragged the other plates and the floating top plates to -0.29 V at tt and -0.36 V at ss_cold. The sampling driver interlocks its gate and its output stage now (break before make in both directions), and the top plates stay above -0.02 V in the dc bench. With that first driver the dither pair of the dc bench also read 1.55 LSB apart from its dither at ss_cold, and with the interlocked driver it reads 0.64 LSB.
 
-Sampling driver
-   Several failures were met and fixed in the block bench (``block_sampling_driver``):
+Sampling driver with its own interlock
+   The first interlocked driver carried its whole break-before-make sequence in every instance (40 transistors). Its block bench met these failures:
 
    * The channel charge of a 0.42 um a unit NMOS in the track gate took the bus and plates to -0.14 V at track fall. The NMOS is 0.15 um a unit and the PMOS 1 um a unit now.
    * A grounded plate was pushed to -85 mV at track rise, because the PMOS of the track gate turned on before the NMOS conducted. The NMOS closes first and opens last now.
    * The series NMOS of the output stage had its gate coupled to 2.2 V by the plate swing. It sits on the ground side of the stack now.
-   * The inner nodes of a three-input NAND fell to -0.5 V because the toggling gate signal drove the middle device. That device sits next to the output now, and the other stacks are ordered the same way.
    * A plate going to VREF was drained and its neighbours went to -0.24 V, because the gate rose while the series NMOS still conducted. The gate is released only after the series NMOS is off.
-   * The falling gate coupled through the output NMOS into the plate at track fall (-0.14 V). The output NMOS is 0.2 um a unit and the series NMOS 1 um a unit now.
-   * The series NMOS still conducted below threshold when the track gate closed at ff_hot (24 uA from bus to ground). A minimum NMOS now pulls its gate to ground once the inverter after it switches.
-   * The d5 plate fell to -0.10 V at ff_hot while the start code moved the top plate. Small drivers release more slowly now (a pull-down of up to 16 um length).
+   * The falling gate coupled through the output NMOS into the plate at track fall (-0.14 V). The output NMOS is 0.2 um a unit now.
+   * The series NMOS still conducted below threshold when the track gate closed at ff_hot (24 uA from bus to ground). The shared sequence closes the track gate only once pull is below about 0.5 V, and pull goes on to ground.
+   * Inner nodes of its stacks overshot to 2.03 V and dipped to -0.5 V. After their fixes the margin to VDDA + 0.1 V was 4 to 6 mV.
 
-   * Inner nodes overshot to 2.03 V at ff_hot and dipped to -0.18 V. A released close_b was lifted by the channel charge of xclose_p2, which is 0.15 um long now with 2 fF on close_b. The channel of xpass_bn1 charged pass_mid and lifted pass, and that device is minimum width now. hold_mid floated at ground when the last device of its stack turned off, and the stack order is swapped, with a wider xpull_bp to hold pull_b against the new coupling. foot floated whenever the output NMOS was off and xpull switched, and a MIM of about 2 fF a unit holds it now.
+Sampling driver cost
+   Twelve of those drivers took the converter from about 230 to about 620 transistors and 3,571 circuit equations, one conversion to about 25 s of CPU in CI, and the wakeup bench at tt past its 30 minute limit when the machine carried three other runs. The sequence is now shared by all twelve drivers (``sampling_phases``), and each driver keeps only its track gate, a NAND gate drive and its output pair (9 transistors and a 4 fF MIM). The output NMOS of one side share a foot switch. The converter has 1,871 circuit equations now, and the first 3.9 us of the wakeup deck at tt took 85.1 s of analysis against 202.8 s before, at 13,571 timepoints against 13,240 (rusage, both decks on one thread, run side by side on the same loaded machine).
 
-   After these fixes the gate node of the 8-unit driver still peaked at 1.994 V at ff_hot at track fall, because an input-low plate floats until xpull turns on, the d10 plate going to VREF lifts it by about 0.5 V through the top plate, and that reaches gate through the output NMOS, which only the 2 um xgate_slow holds high. hold_b reached 1.826 V at ss_cold, 16 mV above VDDA + 0.1 V, by a path not traced. The gate node now carries 3 fF below 9 units (2 fF on the larger drivers, whose delay sets the budget) and hold_b 3 fF. The inner nodes stay between -0.091 V and 1.894 V at tt, -0.081 V and 1.805 V at ss_cold, and -0.083 V and 1.986 V at ff_hot, so the margin to VDDA + 0.1 V is only 4 to 6 mV at every corner. The plates and the bus stay between -0.061 V and 1.58 V.
+Shared sampling sequence
+   These failures were met and fixed in ``block_sampling_driver`` with the shared sequence:
+
+   * Long-channel switches that set the slow edges of pull coupled the edge of pull_set_b into pull through their channel, and pull and the shared foot dipped to -0.1 V. The long devices are always on now and sit next to pull, in series with minimum switches.
+   * The inner nodes of the two AND-OR-INVERT gates fell to -0.17 V when the lower device of a stack turned off while the output was low. The device that turns off last sits next to the output now, which has risen by then.
+   * A plate whose bit is low floats from the rise of hold until the foot is grounded, and the plates going to VREF lift it through the top plate, which lifted its gate to 1.92 V through the output pair. Its gate is held through xgate_firm until pull is high (release). The first xgate_firm sat in parallel with the gate pull-up and fought the NMOS of every high bit, whose gates stayed at 0.2 V, which slowed their plates and took the top plate to -0.06 V. It sits in series with the bit's own PMOS now.
+   * The fast rise of hold let the gates of the high bits fall in 0.1 ns, and their overlap pulled every plate on the shared foot to -0.10 V at a 0 V input. hold rises through a 1 um long PMOS now, with a keeper once it is past the threshold.
+   * Edges coupled into neighbouring nodes: release_up reached 2.06 V, and pull_up, gate_up, pull_high_b, hold_sense, track_b and hold_b moved up to 0.1 V past a rail. Stack order, narrower devices on the fast edges, slower edges where the timing allows it, a sense inverter ahead of pull_high_b and a 4 fF MIM on gate_up fixed them.
+
+   The block bench now reads, at tt, ss_cold and ff_hot: inner nodes from -0.079 to 1.883 V, -0.078 to 1.794 V and -0.083 to 1.978 V (12 to 17 mV inside VDDA + 0.1 V), plates from -0.084, -0.086 and -0.086 V, trial settling 3.5, 6.1 and 2.6 ns, and settling after track fall 13.9, 20.6 and 10.2 ns. At ff_hot up to 3.7 uA runs from the bus to a rail for a moment at a track edge.
 
 Sampling switch and LSB reset
 -----------------------------
@@ -77,7 +86,10 @@ LSB reset well
    With the PMOS well on VREF, its drain junction was forward-biased when lsb_p reached 1.46 V, and lsb_p drifted 1.1 mV at ff_hot. The well is on VDDA.
 
 Boosted devices at the sample edge (open)
-   In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. A second attempt drove xstart from a slower copy of sample, or from release_b, and opened a window in which on_gate or gate floats, which reached 1.95 to 2.21 V, and with nothing else moving the falling pull_on alone pulled gate and clamp to -95 mV through the overlap of xpull after it had turned off. The whole turn-on sequence needs reordering (gate held by a small device other than xpull until xconnect conducts, the overlap charge of xpull cancelled from release_b, and only then a slower xstart). The item stays open in ``signoff/pending``.
+   In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. A second attempt drove xstart from a slower copy of sample, or from release_b, and opened a window in which on_gate or gate floats, which reached 1.95 to 2.21 V, and with nothing else moving the falling pull_on alone pulled gate and clamp to -95 mV through the overlap of xpull after it had turned off. A third attempt reordered the turn-on. A cascode gated by VDDA between on_gate and xstart removed the coupling of sample into on_gate, a 0.5 um long pull_on fall let xconnect conduct before xpull turned off, and the logic ran from an RC-filtered supply (a 0.42 / 1.5 um PMOS into about 0.84 pF of MOS capacitance). That left 2.0 to 4.3 mV above VDDA (1.802 V at tt, 1.714 V at ss_cold, 1.892 V at ff_hot), from two disturbances not seen before. The cell's own current rings the VDDA pin by 2 mV at tt and 9 mV at ff_hot about 2 to 3 ns into hold, and at turn-on the charge of on_gate lifts the bottom plate by 10 to 50 mV, which the boost capacitor carries onto cap_top. With the gate at 0 V in hold and on_gate and cap_top at VDDA, any ringing of the pin is counted, so trimming parasitic charges only trades millivolts. A fix needs the gate to sit a little above ground in hold, or a quieter VDDA at the cell. The third attempt costs area and was not kept. The item stays open in ``signoff/pending`` with the figures of the cell as built.
+
+Logic nodes at the sample edges (open)
+   ``block_bootstrap`` now prints the extremes of the switch's logic nodes, and they leave -0.1 V to VDDA + 0.1 V: bottom_mid and pass_mid reach -0.157 V and pass 1.902 V at tt, and bottom_mid -0.164 V at ss_cold and -0.171 V at ff_hot. In both NAND gates late turns off last and sits at the ground end of the stack, so the inner node floats at ground when late falls and its overlap kicks it down. With late next to the outputs the inner nodes stayed above -0.057 V, but the outputs then coupled into late and sample_delayed, which reached 1.916 V and -0.117 V at tt, and the highest node reached 2.025 V at ff_hot, so the cell was left as it was. The item stays open in ``signoff/pending``.
 
 Array and reference drivers
 ---------------------------
@@ -162,6 +174,13 @@ Every block bench was run once at the crossings that the specification's ranges 
      - 1.724
      - 1.723
      - VDDA
+   * - block_bootstrap
+     - lowest and highest logic node (V)
+     - -0.171, 1.895
+     - -0.156, 1.913
+     - -0.170, 1.836
+     - -0.166, 1.802
+     - -0.1, VDDA + 0.1
    * - block_top_switch
      - lowest and highest top and LSB node (V)
      - 0.012 to 1.55
@@ -171,18 +190,18 @@ Every block bench was run once at the crossings that the specification's ranges 
      - -0.1 to VDDA + 0.1
    * - block_sampling_driver
      - lowest plate (V), trial settling (ns)
-     - -0.069, 4.9
-     - -0.050, 4.0
-     - -0.064, 6.2
-     - -0.050, 4.3
+     - -0.098, 4.1
+     - -0.069, 3.2
+     - -0.089, 5.2
+     - -0.070, 3.5
      - -0.1, 20
    * - block_sampling_driver
-     - highest inner node (V)
-     - 1.887
-     - 1.900
-     - 1.807
-     - 1.804
-     - VDDA + 0.1
+     - lowest and highest inner node (V)
+     - -0.093, 1.877
+     - -0.067, 1.892
+     - -0.079, 1.796
+     - -0.068, 1.785
+     - -0.1, VDDA + 0.1
    * - block_ref_driver
      - settling (ns), delay (ns)
      - 4.6, 2.6
@@ -191,7 +210,7 @@ Every block bench was run once at the crossings that the specification's ranges 
      - 4.9, 2.8
      - 20, 5
 
-No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*). The inner nodes of the sampling driver reach 1.8998 V at fs, 0.2 mV inside VDDA + 0.1 V, which is the smallest margin met at any corner.
+No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*), and the switch's logic nodes leave the rails by as much as at the main corners (see *Logic nodes at the sample edges*). The sampling driver rows come from the shared sequence. Its plates reach -0.098 V at sf, 2 mV inside the limit, which is the smallest margin met at any corner. The first interlocked driver had reached 1.8998 V on an inner node at fs.
 
 Logic in ngspice
 ----------------

@@ -13,19 +13,20 @@ xarray_n top_n lsb_n bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 bn9 bn10 vss cdac
 xclamp top_p top_n lsb_p lsb_n vcm vref track vdda vss top_switch
 xcommon vref vcm vss vcm_divider
 
-* sampling drivers of d10 to d5, sized by the units they drive
-xsample_p5 tp5 sample bus_p bp5 vref vdda vss sampling_driver units=1
-xsample_p6 tp6 sample bus_p bp6 vref vdda vss sampling_driver units=1
-xsample_p7 tp7 sample bus_p bp7 vref vdda vss sampling_driver units=2
-xsample_p8 tp8 sample bus_p bp8 vref vdda vss sampling_driver units=4
-xsample_p9 tp9 sample bus_p bp9 vref vdda vss sampling_driver units=8
-xsample_p10 tp10 sample bus_p bp10 vref vdda vss sampling_driver units=15
-xsample_n5 tn5 sample bus_n bn5 vref vdda vss sampling_driver units=1
-xsample_n6 tn6 sample bus_n bn6 vref vdda vss sampling_driver units=1
-xsample_n7 tn7 sample bus_n bn7 vref vdda vss sampling_driver units=2
-xsample_n8 tn8 sample bus_n bn8 vref vdda vss sampling_driver units=4
-xsample_n9 tn9 sample bus_n bn9 vref vdda vss sampling_driver units=8
-xsample_n10 tn10 sample bus_n bn10 vref vdda vss sampling_driver units=15
+* sampling drivers of d10 to d5, sized by the units they drive, and their shared sequence
+xphases sample hold release pass pass_b foot_p foot_n vdda vss sampling_phases
+xsample_p5 tp5 hold release pass pass_b foot_p bus_p bp5 vref vdda vss sampling_driver units=1
+xsample_p6 tp6 hold release pass pass_b foot_p bus_p bp6 vref vdda vss sampling_driver units=1
+xsample_p7 tp7 hold release pass pass_b foot_p bus_p bp7 vref vdda vss sampling_driver units=2
+xsample_p8 tp8 hold release pass pass_b foot_p bus_p bp8 vref vdda vss sampling_driver units=4
+xsample_p9 tp9 hold release pass pass_b foot_p bus_p bp9 vref vdda vss sampling_driver units=8
+xsample_p10 tp10 hold release pass pass_b foot_p bus_p bp10 vref vdda vss sampling_driver units=15
+xsample_n5 tn5 hold release pass pass_b foot_n bus_n bn5 vref vdda vss sampling_driver units=1
+xsample_n6 tn6 hold release pass pass_b foot_n bus_n bn6 vref vdda vss sampling_driver units=1
+xsample_n7 tn7 hold release pass pass_b foot_n bus_n bn7 vref vdda vss sampling_driver units=2
+xsample_n8 tn8 hold release pass pass_b foot_n bus_n bn8 vref vdda vss sampling_driver units=4
+xsample_n9 tn9 hold release pass pass_b foot_n bus_n bn9 vref vdda vss sampling_driver units=8
+xsample_n10 tn10 hold release pass pass_b foot_n bus_n bn10 vref vdda vss sampling_driver units=15
 
 * reference drivers of d4 to d0
 xdrive_p0 tp0 bp0 vref vdda vss ref_driver units=1

@@ -49,6 +49,7 @@ save v(sample) v(sourcep) v(sourcen) v(inp) v(inn) v(busp) v(busn) v(vdda) v(vre
 save v(supply_pin) i(vsupply) i(vreference) i(vmeter_out) v(meter_in)
 save v(xswitchp.gate) v(xswitchp.cap_top) v(xswitchp.cap_bottom) v(xswitchp.on_gate) v(xswitchp.clamp)
 save v(xswitchn.gate) v(xswitchn.cap_top) v(xswitchn.cap_bottom) v(xswitchn.on_gate) v(xswitchn.clamp)
+save v(xswitchp.sample_b) v(xswitchp.sample_delayed) v(xswitchp.late_b) v(xswitchp.late) v(xswitchp.pass_b) v(xswitchp.pass_mid) v(xswitchp.pass) v(xswitchp.bottom_on) v(xswitchp.bottom_mid) v(xswitchp.pull_on) v(xswitchp.pull_mid) v(xswitchp.release_b)
 * the tracking error is a fraction of a mV on a 1.2 V plate, and the default reltol moves it by 0.3 mV
 option reltol=1e-5
 tran 10n 105500n
@@ -84,6 +85,16 @@ foreach device main charge connect follow protect
 end
 echo "max_channel_v = $&max_channel_v"
 echo "most stressed boosted device: $worst_device"
+
+* extremes of the switch's other nodes, P side
+let inner_min_v = vecmin(v(xswitchp.cap_bottom))
+let inner_max_v = vecmax(v(xswitchp.cap_bottom))
+foreach node sample_b sample_delayed late_b late pass_b pass_mid pass bottom_on bottom_mid pull_on pull_mid release_b clamp
+let inner_min_v = min(inner_min_v, vecmin(v(xswitchp.$node)))
+let inner_max_v = max(inner_max_v, vecmax(v(xswitchp.$node)))
+end
+echo "inner_min_v = $&inner_min_v"
+echo "inner_max_v = $&inner_max_v"
 
 * on-resistance over the input range
 let ron = 0.01/abs(i(vmeter_out))

@@ -1,4 +1,4 @@
-sampling drivers of d10 to d5, one side, block bench
+sampling drivers of d10 to d5, one side, with their shared sequence, block bench
 
 * supply and reference through the package
 vvdda vdda_pin 0 {vdd}
@@ -25,13 +25,16 @@ vvcm vcm 0 0.6
 xtop top sample vcm 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ctop top 0 20f
 
-* drivers
-xd10 in10 track bus out10 vref vdda 0 sampling_driver units=15
-xd9 in9 track bus out9 vref vdda 0 sampling_driver units=8
-xd8 in8 track bus out8 vref vdda 0 sampling_driver units=4
-xd7 in7 track bus out7 vref vdda 0 sampling_driver units=2
-xd6 in6 track bus out6 vref vdda 0 sampling_driver units=1
-xd5 in5 track bus out5 vref vdda 0 sampling_driver units=1
+* drivers and their shared sequence
+xphases track hold release pass pass_b foot foot_n vdda 0 sampling_phases
+xd10 in10 hold release pass pass_b foot bus out10 vref vdda 0 sampling_driver units=15
+xd9 in9 hold release pass pass_b foot bus out9 vref vdda 0 sampling_driver units=8
+xd8 in8 hold release pass pass_b foot bus out8 vref vdda 0 sampling_driver units=4
+xd7 in7 hold release pass pass_b foot bus out7 vref vdda 0 sampling_driver units=2
+xd6 in6 hold release pass pass_b foot bus out6 vref vdda 0 sampling_driver units=1
+xd5 in5 hold release pass pass_b foot bus out5 vref vdda 0 sampling_driver units=1
+* the other side's foot, loaded by the twelve units it would carry there
+cfoot_n foot_n 0 20f
 
 * bottom plates, capm on top
 xc10_1 top out10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -114,29 +117,25 @@ vin5 in5 0 pwl(0 {vdd} 332.5n {vdd} 332.7n 0 582.5n 0 582.7n {vdd} 645n {vdd} 64
 save v(out10) v(out9) v(out8) v(out7) v(out6) v(out5) v(bus) v(source) v(top) v(track)
 + v(in10) v(in5) v(vdda_pin) v(vref_pin) i(vvdda) i(vvref)
 save @m.xd10.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd10.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd10.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd10.xpull.msky130_fd_pr__nfet_01v8[id]
++ @m.xd10.xoutp.msky130_fd_pr__pfet_01v8[id]
+save @m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id]
+save v(xd10.gate) v(xd10.gate_up) v(xd10.gate_mid)
 save @m.xd9.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd9.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd9.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd9.xpull.msky130_fd_pr__nfet_01v8[id]
++ @m.xd9.xoutp.msky130_fd_pr__pfet_01v8[id]
+save v(xd9.gate) v(xd9.gate_up) v(xd9.gate_mid)
 save @m.xd8.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd8.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd8.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd8.xpull.msky130_fd_pr__nfet_01v8[id]
++ @m.xd8.xoutp.msky130_fd_pr__pfet_01v8[id]
+save v(xd8.gate) v(xd8.gate_up) v(xd8.gate_mid)
 save @m.xd7.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd7.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd7.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd7.xpull.msky130_fd_pr__nfet_01v8[id]
++ @m.xd7.xoutp.msky130_fd_pr__pfet_01v8[id]
+save v(xd7.gate) v(xd7.gate_up) v(xd7.gate_mid)
 save @m.xd6.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd6.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd6.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd6.xpull.msky130_fd_pr__nfet_01v8[id]
++ @m.xd6.xoutp.msky130_fd_pr__pfet_01v8[id]
+save v(xd6.gate) v(xd6.gate_up) v(xd6.gate_mid)
 save @m.xd5.xtrackn.msky130_fd_pr__nfet_01v8[id] @m.xd5.xtrackp.msky130_fd_pr__pfet_01v8[id]
-+ @m.xd5.xoutp.msky130_fd_pr__pfet_01v8[id] @m.xd5.xpull.msky130_fd_pr__nfet_01v8[id]
-save v(xd10.drive_mid) v(xd10.drive) v(xd10.drive_b) v(xd10.pull_up) v(xd10.pull) v(xd10.pull_down) v(xd10.pull_b) v(xd10.hold) v(xd10.hold_mid) v(xd10.hold_b)
-save v(xd10.gate_up) v(xd10.gate) v(xd10.gate_mid) v(xd10.close_b) v(xd10.close_mid1) v(xd10.close_mid2) v(xd10.pass) v(xd10.pass_b) v(xd10.pass_mid) v(xd10.foot)
-save v(xd9.drive_mid) v(xd9.drive) v(xd9.drive_b) v(xd9.pull_up) v(xd9.pull) v(xd9.pull_down) v(xd9.pull_b) v(xd9.hold) v(xd9.hold_mid) v(xd9.hold_b)
-save v(xd9.gate_up) v(xd9.gate) v(xd9.gate_mid) v(xd9.close_b) v(xd9.close_mid1) v(xd9.close_mid2) v(xd9.pass) v(xd9.pass_b) v(xd9.pass_mid) v(xd9.foot)
-save v(xd8.drive_mid) v(xd8.drive) v(xd8.drive_b) v(xd8.pull_up) v(xd8.pull) v(xd8.pull_down) v(xd8.pull_b) v(xd8.hold) v(xd8.hold_mid) v(xd8.hold_b)
-save v(xd8.gate_up) v(xd8.gate) v(xd8.gate_mid) v(xd8.close_b) v(xd8.close_mid1) v(xd8.close_mid2) v(xd8.pass) v(xd8.pass_b) v(xd8.pass_mid) v(xd8.foot)
-save v(xd7.drive_mid) v(xd7.drive) v(xd7.drive_b) v(xd7.pull_up) v(xd7.pull) v(xd7.pull_down) v(xd7.pull_b) v(xd7.hold) v(xd7.hold_mid) v(xd7.hold_b)
-save v(xd7.gate_up) v(xd7.gate) v(xd7.gate_mid) v(xd7.close_b) v(xd7.close_mid1) v(xd7.close_mid2) v(xd7.pass) v(xd7.pass_b) v(xd7.pass_mid) v(xd7.foot)
-save v(xd6.drive_mid) v(xd6.drive) v(xd6.drive_b) v(xd6.pull_up) v(xd6.pull) v(xd6.pull_down) v(xd6.pull_b) v(xd6.hold) v(xd6.hold_mid) v(xd6.hold_b)
-save v(xd6.gate_up) v(xd6.gate) v(xd6.gate_mid) v(xd6.close_b) v(xd6.close_mid1) v(xd6.close_mid2) v(xd6.pass) v(xd6.pass_b) v(xd6.pass_mid) v(xd6.foot)
-save v(xd5.drive_mid) v(xd5.drive) v(xd5.drive_b) v(xd5.pull_up) v(xd5.pull) v(xd5.pull_down) v(xd5.pull_b) v(xd5.hold) v(xd5.hold_mid) v(xd5.hold_b)
-save v(xd5.gate_up) v(xd5.gate) v(xd5.gate_mid) v(xd5.close_b) v(xd5.close_mid1) v(xd5.close_mid2) v(xd5.pass) v(xd5.pass_b) v(xd5.pass_mid) v(xd5.foot)
++ @m.xd5.xoutp.msky130_fd_pr__pfet_01v8[id]
+save v(xd5.gate) v(xd5.gate_up) v(xd5.gate_mid)
+save v(xphases.track_b) v(xphases.pull_set_b) v(xphases.pull_set_mid) v(xphases.pull) v(xphases.pull_low) v(xphases.hold_pre) v(xphases.hold_up) v(xphases.hold_down) v(xphases.hold_b) v(xphases.pass_pre) v(xphases.pass_up) v(xphases.pass_down) v(xphases.pass_buf) v(xphases.pass_b_pre) v(xphases.pass_b_mid) v(xphases.pass_b_buf) v(hold) v(release) v(pass) v(pass_b) v(foot) v(xphases.pull_high_b) v(xphases.pull_high) v(xphases.pull_high_sense) v(xphases.hold_sense) v(xphases.release_up) v(xphases.pull_up) v(xphases.pull_down)
 * settling is read to 1 mV of 1.2 V, finer than the default reltol
 option reltol=1e-4
 tran 0.1n 5000n 0 0.5n
@@ -197,25 +196,26 @@ let delay_u1_ns = max(fall1, rise1)*1e9
 
 * break before make
 * channel currents only, so the charge that moves a plate does not count. At each instant the
-* smaller of the track gate current and the output stage current bounds what runs from bus to a rail.
+* smaller of the track gate current and the current from vref or through the shared foot switch
+* bounds what runs from bus to a rail.
 let overlap = 0
 let through = abs(@m.xd10.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd10.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd10.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd10.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd10.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let through = abs(@m.xd9.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd9.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd9.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd9.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd9.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let through = abs(@m.xd8.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd8.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd8.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd8.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd8.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let through = abs(@m.xd7.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd7.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd7.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd7.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd7.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let through = abs(@m.xd6.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd6.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd6.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd6.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd6.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let through = abs(@m.xd5.xtrackn.msky130_fd_pr__nfet_01v8[id] + @m.xd5.xtrackp.msky130_fd_pr__pfet_01v8[id])
-let driven = abs(@m.xd5.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xd5.xpull.msky130_fd_pr__nfet_01v8[id])
+let driven = abs(@m.xd5.xoutp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xphases.xfoot_p.msky130_fd_pr__nfet_01v8[id])
 let overlap = max(overlap, vecmax((through + driven - abs(through - driven))/2))
 let overlap_ua = overlap*1e6
 
@@ -231,249 +231,25 @@ let bus_max_v = vecmax(v(bus))
 let top_min_v = vecmin(v(top))
 let top_max_v = vecmax(v(top))
 
-* extremes over every inner node of every driver
-let inner_min_v = vecmin(v(xd10.drive))
-let inner_max_v = vecmax(v(xd10.drive))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd10.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd10.foot)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd9.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd9.foot)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd8.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd8.foot)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd7.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd7.foot)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd6.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd6.foot)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.drive_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.drive_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_down)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_down)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pull_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pull_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.hold_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.hold_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate_up)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate_up)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.gate_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.gate_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_mid1)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_mid1)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.close_mid2)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.close_mid2)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass_b)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass_b)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.pass_mid)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.pass_mid)))
-let inner_min_v = min(inner_min_v, vecmin(v(xd5.foot)))
-let inner_max_v = max(inner_max_v, vecmax(v(xd5.foot)))
+* extremes over every inner node of the drivers and their sequence
+let inner_min_v = vecmin(v(hold))
+let inner_max_v = vecmax(v(hold))
+foreach node release pass pass_b foot
+  let inner_min_v = min(inner_min_v, vecmin(v($node)))
+  let inner_max_v = max(inner_max_v, vecmax(v($node)))
+end
+foreach node track_b pull_set_b pull_set_mid pull pull_low hold_pre hold_up hold_down hold_b hold_sense pull_high_sense pull_high pull_high_b release_up pull_up pull_down pass_pre pass_up pass_down pass_buf pass_b_pre pass_b_mid pass_b_buf
+  let inner_min_v = min(inner_min_v, vecmin(v(xphases.$node)))
+  let inner_max_v = max(inner_max_v, vecmax(v(xphases.$node)))
+end
+foreach node xd10.gate xd10.gate_up xd10.gate_mid xd9.gate xd9.gate_up xd9.gate_mid xd8.gate xd8.gate_up xd8.gate_mid
+  let inner_min_v = min(inner_min_v, vecmin(v($node)))
+  let inner_max_v = max(inner_max_v, vecmax(v($node)))
+end
+foreach node xd7.gate xd7.gate_up xd7.gate_mid xd6.gate xd6.gate_up xd6.gate_mid xd5.gate xd5.gate_up xd5.gate_mid
+  let inner_min_v = min(inner_min_v, vecmin(v($node)))
+  let inner_max_v = max(inner_max_v, vecmax(v($node)))
+end
 
 * vdda power of the six drivers at 1 MS/s, frames 1 to 3
 meas tran ivdda avg i(vvdda) from=1020n to=4020n

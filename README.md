@@ -13,6 +13,8 @@ ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices.
  VINN --[bootstrap_switch]---+---- 6 x [sampling_driver] --> b10..b5 N --+                          sar_sequencer, lfsr16 (SystemVerilog)
                           input bus
  VREF --+-- [vref_decap]   +-- [vcm_divider] --> vcm             VDDA -- [vdda_decap]
+
+ [sampling_phases]: one break-before-make sequence for all twelve sampling drivers, from the sample signal
 ```
 
 The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The estimator, the corrected output DOUT, the Python model and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
