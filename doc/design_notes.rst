@@ -133,10 +133,13 @@ Simulation cost
 Undamped package
    Three conversions of the dc deck at tt took 47,858 timepoints (15,072 rejected) and 81.7 s of analysis time, because the bench's 1 nH and 0.5 Ohm against 15.5 pF of VREF decoupling rang at about 1.3 GHz with a Q near 16 after every DAC step, and VDDA had no decoupling beyond device capacitance. The macro decouples both now through kit resistors that damp the 1 nH: VREF with 10 pF direct and 60 pF behind 7 Ohm (damping factor about 0.9), VDDA with 5 pF direct and 40 pF behind 9 Ohm. The same three conversions took 10,869 timepoints (1,916 rejected) and 17.7 s. The 13 conversions of the dc bench at tt took 5 min 33 s of CPU before and 1 min 37 s after, with every code within 0.01 LSB of the undamped run.
 
+Maximum step and solver in the wakeup bench
+   About two thirds of a wakeup run is the 100 us of power-down, where nothing moves and the 1 ns maximum step alone sets about 100,000 timepoints. Copies of the wakeup runs of the clean-clone run at commit 63a42fc were repeated with a 2 ns maximum step and, separately, with ngspice's KLU solver (13% less analysis time on the first 3.9 us at tt). At tt every code matched. At ss_cold the second code after release moved by one LSB in both, and with KLU two codes moved at ff_hot, which moves the wakeup row by a quarter of a LSB at that corner. The codes sit that close to a decision because the wake-up error is the quantization of one code (see below), so neither change is used.
+
 Wake-up against its 0.5 LSB aim
 -------------------------------
 
-In the clean-clone run of ``.ci/run`` the wakeup row reads 0.29 LSB at tt, 0.55 LSB at ss_cold and 0.51 LSB at ff_hot, inside the 1 LSB limit but not the 0.5 LSB aim at two corners. The cause is the quantization of a single code, not the wake-up. A tt run before the last change to the sampling driver read 0.54 LSB, with codes after release of 953.66, 952.84, 953.34, 953.16 and 953.16 LSB, and the four settled codes alone spread by 0.5 LSB with their dithers. A copy of that run that also wrote the top-plate residue after the last decision of each conversion gave -0.86, -2.65, -1.56, -1.95 and -1.95 mV. Taking the raw code less the residue (about 2.2 mV a LSB at the top plates, 2.4 V over 1,090 LSB of array and parasitic) as the input plus its dither, the first conversion after release lands within 0.01 LSB of the last two and within 0.2 LSB of all four, which is the spread that the weights of different bit patterns give. No circuit change can move the row below the quantization of one code, and the last driver change moved it from 0.54 to 0.29 LSB at tt by quantization alone, so the aim stays missed at ss_cold and ff_hot.
+In the clean-clone run of ``.ci/run`` at commit 63a42fc the wakeup row reads 0.29 LSB at tt, 0.55 LSB at ss_cold and 0.27 LSB at ff_hot, inside the 1 LSB limit but not the 0.5 LSB aim at ss_cold. With the first interlocked driver it read 0.51 LSB at ff_hot. The cause is the quantization of a single code, not the wake-up. A tt run before the last change to the sampling driver read 0.54 LSB, with codes after release of 953.66, 952.84, 953.34, 953.16 and 953.16 LSB, and the four settled codes alone spread by 0.5 LSB with their dithers. A copy of that run that also wrote the top-plate residue after the last decision of each conversion gave -0.86, -2.65, -1.56, -1.95 and -1.95 mV. Taking the raw code less the residue (about 2.2 mV a LSB at the top plates, 2.4 V over 1,090 LSB of array and parasitic) as the input plus its dither, the first conversion after release lands within 0.01 LSB of the last two and within 0.2 LSB of all four, which is the spread that the weights of different bit patterns give. No circuit change can move the row below the quantization of one code. A change to the sampling driver moved it from 0.54 to 0.29 LSB at tt, and the shared sequence from 0.51 to 0.27 LSB at ff_hot, by quantization alone, so the aim stays missed at ss_cold.
 
 Crossed corners
 ---------------

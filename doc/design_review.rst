@@ -113,7 +113,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
      - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 342 uA in power-down at ff_hot.
-     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.29 to 0.51 LSB at the three corners, extracted array, in the fault run of ``signoff run``). Against powerdown_current it is caught in ``signoff run``.
+     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.27 to 0.55 LSB at the three corners, the same as without the fault, extracted array, in the fault run of ``signoff run`` at commit 63a42fc). Against powerdown_current it is caught in ``signoff run``.
    * - D3
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor

@@ -21,16 +21,16 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-The figures below come from `signoff run` as `.ci/run` ran it on clean clones of commits 65da9f3 and e7f0b74 on 2026-12-20, which gave equal figures. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+The figures below come from `signoff run` as `.ci/run` ran it on a clean clone of commit 63a42fc on 2026-12-20. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| dc_linearity: worst code error at 8 DC inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.83 | 0.66 | 0.89 | extracted array |
-| dc_linearity_mismatch: the same in 5 fixed-seed mismatch samples at tt | at most 1.5 LSB | 0.44 to 0.65 | | | extracted array |
-| sine_burst: SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 58.6 | | | extracted array |
-| wakeup: first code after 100 us of power-down against the next four | at most 1 LSB | 0.29 | 0.55 | 0.51 | extracted array |
+| dc_linearity: worst code error at 8 DC inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.53 | 0.93 | 0.72 | extracted array |
+| dc_linearity_mismatch: the same in 5 fixed-seed mismatch samples at tt | at most 1.5 LSB | 0.42 to 0.79 | | | extracted array |
+| sine_burst: SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 60.2 | | | extracted array |
+| wakeup: first code after 100 us of power-down against the next four | at most 1 LSB | 0.29 | 0.55 | 0.27 | extracted array |
 | comparator_noise: input-referred noise, a .noise estimate | at most 0.5 mV | 0.16 | 0.11 | 0.24 | schematic |
-| power: VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 13.1 | | | extracted array |
+| power: VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 11.6 | | | extracted array |
 | powerdown_current: VDDA and VREF in power-down | at most 2 uA | | | 0.39 | extracted array |
 | array_linearity: the drawn array alone, 8 codes against the endpoint line | at most 1.5 LSB | 0.40 | 0.48 | 0.28 | extracted array |
 | DRC (KLayout and Magic) and LVS (Netgen) of the drawn array | clean, matched | clean, matched | | | layout |
@@ -39,12 +39,12 @@ The project's own rows, from the same run:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| input_range: differential input that the codes cover | at least 2.4 Vpp | 2.481 | 2.481 | 2.480 | extracted array |
+| input_range: differential input that the codes cover | at least 2.4 Vpp | 2.481 | 2.482 | 2.481 | extracted array |
 | overrange_low and overrange_high: raw codes at -105% and +105% | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | extracted array |
-| dither_reach: raw-code shift of one input at dithers 3.5 LSB apart, against the dither | at most 1 LSB | 0.03 | 0.64 | 0.70 | extracted array |
+| dither_reach: raw-code shift of one input at dithers 3.5 LSB apart, against the dither | at most 1 LSB | 0.03 | 0.07 | 0.70 | extracted array |
 | lsb_array_coverage: d4 to d0 against d5 at 32 LSB | at least 31 LSB | 31.55 | 31.63 | 31.44 | extracted array |
-| node_floor_dc and node_ceiling_dc: lowest of top_p, top_n, lsb_p, lsb_n, and VDDA less the highest, in the dc frames | at least -0.1 V each | 0.000, 0.243 | -0.019, 0.187 | 0.012, 0.257 | extracted array |
-| node_floor_wakeup and node_ceiling_wakeup: the same through power-down and wake-up | at least -0.1 V each | 0.070, 0.243 | 0.053, 0.272 | 0.085, 0.258 | extracted array |
+| node_floor_dc and node_ceiling_dc: lowest of top_p, top_n, lsb_p, lsb_n, and VDDA less the highest, in the dc frames | at least -0.1 V each | 0.008, 0.244 | -0.017, 0.253 | 0.018, 0.258 | extracted array |
+| node_floor_wakeup and node_ceiling_wakeup: the same through power-down and wake-up | at least -0.1 V each | 0.068, 0.244 | 0.056, 0.273 | 0.081, 0.259 | extracted array |
 | comparator_offset: mean plus and minus 3 sigma over 5 fixed-seed samples at tt | within 24 mV (10 LSB) | -21.2 to 17.0 | | | schematic |
 
 The DC inputs run from -1.195 V to +1.195 V differential. The codes cover 2.48 Vpp, because only d10 to d5 (992 of 1023 LSB) take the input while the LSB sub-array tracks at VREF, and a zero input lands on code 508 plus half the dither.
@@ -71,19 +71,19 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step.
 
-Two clean-clone runs of `.ci/run` on 2026-12-20 on the same 8-core machine gave equal figures. The first (commit 65da9f3) took 44 min 36 s of wall time and 184 CPU-minutes: about 1 min to build and test, 22 min for the rows of `signoff/anidi.toml`, 22 min for its planted faults, and 10 s for `signoff/cdac.toml`. The second (commit e7f0b74, which changed only the README, the notes and the pending list) took 54 min 34 s and 235 CPU-minutes, because every run took about 1.4 times as long. Both miss the aim of 170 CPU-minutes, so a 2-core machine would need 93 min or more. signoff starts the runs in the order of the rows, so the eight dc runs go first and the sine burst and the three wakeup runs start after them. The times below are the wall times of single-threaded runs on the loaded machine in the first run, read from its run folders.
+The clean-clone run of `.ci/run` at commit 63a42fc on 2026-12-20 took 41 min 23 s of wall time and 187 CPU-minutes on 8 cores: about 1 min to build and test, 26 min for the rows of `signoff/anidi.toml`, 15 min for its planted faults, and 10 s for `signoff/cdac.toml`. That meets the aim of 45 minutes of wall time but not the aim of 170 CPU-minutes, so a 2-core machine would need about 94 min. signoff starts the runs in the order of the rows, so the eight dc runs go first, and the sine burst and the three wakeup runs follow them. The times below are the wall times of single-threaded runs in that run, read from its run folders.
 
 | Bench | Conversions | Runs | Minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| dc | 13 | 3 corners and 5 mismatch samples | 5.1 to 5.8 | 43.5 |
-| sine | 33 | tt | 15.5 | 15.5 |
-| wakeup | 8, and 100 us of power-down | 3 corners | 15.6 to 16.9 | 48.4 |
-| wakeup, planted fault | 8, and 100 us of power-down | 3 corners | 20.3 to 21.6 | 63.2 |
-| powerdown | 3, and 30 us of power-down | ff_hot, and once more for the planted fault | 4.1 and 5.5 | 9.6 |
-| power | 5 | tt | 2.5 | 2.5 |
-| comparator_offset, comparator_noise | none | 5 samples, 3 corners | 0.2 | 1.1 |
+| dc | 13 | 3 corners and 5 mismatch samples | 7.2 to 7.8 | 59.6 |
+| sine | 33 | tt | 17.5 | 17.5 |
+| wakeup | 8, and 100 us of power-down | 3 corners | 17.0 to 17.6 | 51.8 |
+| wakeup, planted fault | 8, and 100 us of power-down | 3 corners | 14.7 to 15.0 | 44.6 |
+| powerdown | 3, and 30 us of power-down | ff_hot, and once more for the planted fault | 4.7 and 5.6 | 10.3 |
+| power | 5 | tt | 2.6 | 2.6 |
+| comparator_offset, comparator_noise | none | 5 samples, 3 corners | 0.3 | 1.7 |
 
-One conversion cost about 25 s of CPU in that run. The first converter with damped decoupling took 7.5 s a conversion on a lightly loaded machine. The twelve sampling drivers, 40 transistors each for their interlocks, raised the converter from about 230 to about 620 transistors. The wakeup bench spends most of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 5 ns maximum step there saved about a quarter of its time but moved one code and the tt wakeup figure from 0.29 to 0.54 LSB, so it is not used.
+The machine was slower on that day than on the day of the earlier runs. The first interlocked sampling drivers (40 transistors each, 3,571 circuit equations in all) gave way to a shared sequence (9 transistors a driver, 1,871 equations), and the first 3.9 us of the wakeup deck at tt then took 85.1 s of analysis against 202.8 s, both decks on one thread and run side by side on the same machine. The wakeup bench with the first drivers passed its 30 minute limit on that machine while three other runs shared it. The wakeup bench spends about two thirds of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 2 ns maximum step, and ngspice's KLU solver in place of Sparse (13% faster), each moved a code of the wakeup bench at ss_cold by one LSB and so the row by a quarter of a LSB, and neither is used.
 
 The reference and supply decoupling is damped inside the macro (`vref_decap`, `vdda_decap`), because the package's 1 nH and 0.5 Ohm against undamped decoupling rang at about 1.3 GHz and held ngspice's step near 44 ps. Measured on three conversions of the dc deck at tt on the first converter, before the front end changed:
 
