@@ -71,3 +71,18 @@ def reached_by(values, count):
     if not 1 <= count <= values.size:
         raise MeasureError(f"{count} of {values.size} values cannot be asked for")
     return float(np.sort(values)[values.size - count])
+
+
+def sfdr_db(codes, cycles):
+    """SFDR of a coherently sampled sine: carrier bin over the largest other bin, DC left out."""
+    codes = _finite("codes", codes, 16)
+    if not (isinstance(cycles, (int, np.integer)) and 0 < cycles < codes.size // 2):
+        raise MeasureError(f"the carrier must sit on a whole bin below Nyquist, got {cycles}")
+    if np.gcd(int(cycles), codes.size) != 1:
+        raise MeasureError("cycles and record length share a factor, so the sampling repeats")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    carrier = spectrum[cycles]
+    if carrier <= 0:
+        raise MeasureError("no sine in the codes")
+    spurs = np.delete(spectrum[1:], cycles - 1)
+    return 10 * np.log10(carrier / spurs.max())

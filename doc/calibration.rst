@@ -1,7 +1,7 @@
 Calibration and model
 =====================
 
-The estimator, the output adder and the Python model are not built yet. This page holds the rules that they must follow when they are, so that the rows that depend on them are judged as intended.
+The conversion part of the Python model is built (``anidi.model``). The estimator, the output adder and the rest of the model are not built yet. This page holds the rules that they must follow when they are, so that the rows that depend on them are judged as intended.
 
 Estimator
 ---------
@@ -21,5 +21,11 @@ Model
 -----
 
 The model covers weight mismatch, comparator noise and offset, kT/C and dither, with its parameters taken from the block benches at each corner, and reports the SNDR before and after calibration.
+
+Each conversion is modelled at the top plates, in units of VREF. With P-side trial bits b, the N side at 1 - b, tracking levels t (the input fraction (1 + x) / 2 or (1 - x) / 2 on d10 to d5, VREF on d4 and d3 and on the N side, the dither bit on the P-side d2 to d0) and top-plate steps w of each side, the comparator sees
+
+   V_p - V_n = sum_k w_p,k (b_k - t_p,k) - sum_k w_n,k (1 - b_k - t_n,k) + noise + offset
+
+and keeps the bit under test when the difference is negative. The search follows the sequencer: d10 against the start code (d10 and d5 set), d9 to d6 with d4 as offset, then d5 to d0. One LSB of code moves the difference by twice the step of b0. Each bit's weight carries the mean error of its units, drawn from the kit's sigma(dC/C) = 4.7e-3 / sqrt(area) for cap_mim_m3_1, and the input carries the differential kT/C noise of the sampled array. The dither comes from lfsr16 bit for bit (bits 5, 10 and 15 of its state).
 
 The main figure is read from the low tail of the 100 mismatch seeds. ``model.sndr_p95_db`` is the largest SNDR that at least 95 of the 100 seeds reach, which is the sixth-lowest value, and not ``numpy.percentile(sndr, 95)``. With 94 seeds at 54 dB and 6 at 57 dB the figure is 54 dB. ``anidi.measure.reached_by`` computes it, and its tests hold such unequal sets in both orders.

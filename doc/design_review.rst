@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D3 come from simulation of the first converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -119,6 +119,11 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Minor
      - In reset and in power-down the top switches and LSB clamps are closed and the input switches open, so every plate is driven.
      - The sequencer testbench checks the switches in reset and in power-down. The node rows of B1 start after the first frame has begun.
+   * - D4
+     - Twelve sampling drivers, each with its own break-before-make interlock, took the converter to about 620 transistors and 3,571 circuit equations, and a wakeup run past its 30 minute limit on a loaded machine.
+     - Major
+     - The drivers share one sequence (``sampling_phases``: pull, hold and release, pass and pass_b, and a foot switch a side), each step started from the driven net of the step before. A driver keeps its track gate, gate drive and output pair. The converter has 1,871 equations.
+     - ``block_sampling_driver`` at the three corners and the crossings: at most 3.7 uA from bus to a rail at a track edge (ff_hot), plates above -0.098 V (sf), inner nodes inside -0.1 V and VDDA + 0.1 V. Every converter row met in the clean-clone run at commit 63a42fc.
    * - B1
      - With d4 and d3 on the input and the LSB node held at VCM, an input at +full scale with 3.5 LSB of dither drops lsb_p to -0.56 V at the start code, and the off reset switch conducts.
      - Serious
