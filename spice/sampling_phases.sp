@@ -1,9 +1,6 @@
 .subckt sampling_phases track hold release pass pass_b foot_p foot_n vdda vss
 
-* shared sequence of the twelve sampling drivers, break before make both ways
-* track rise: pull falls, hold falls, pass rises, pass_b falls
-* track fall: pass_b rises, pass falls, hold rises, pull rises
-* each step starts from the driven net of the step before, so it waits for the loaded edge
+* every step starts from the driven net of the step before, so it waits for the loaded edge
 
 * track_b
 xtrack_bp track_b track vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, the edge of track overshoots track_b through the overlap
@@ -16,6 +13,7 @@ xpull_set_n1 pull_set_b hold pull_set_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0
 xpull_set_n2 pull_set_mid track_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its overlap kicks pull_set_mid as track_b falls
 
 * pull, slow on both edges
+* pull falls first at track rise and rises last at track fall.
 * the slow rise lets plates going to vref leave before the foot joins the others to ground.
 * the slow fall at track rise sends the channel charge of the foot switches to ground, not to the plates.
 * the long devices are always on and sit next to pull, so the edges of pull_set_b reach pull only
@@ -30,6 +28,7 @@ xpull_low_p pull_low pull vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24
 xpull_low_n pull_low pull vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ strong, so the threshold sits low
 
 * hold = not(pass or (track and pull_low)), then two inverters
+* hold falls once pull is low at track rise, and rises once pass is low at track fall.
 * pull_low sits next to hold_pre, which has risen by the time pull_low falls, so the inner node
 * never floats near ground when a gate falls
 xhold_p1 hold_pre pass hold_up vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -50,7 +49,7 @@ xholdn hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 * pull rises only after hold, so release follows hold up, but it falls at track rise at once and holds
 * every gate_up firmly while the start code arrives.
 * a plate whose bit is low floats from hold rise until the foot is grounded, and the plates going
-* to vref lift it through the top plate. Its gate is held by the release pmos until then.
+* to vref lift it through the top plate, so its gate is held through xgate_firm until then.
 xpull_high_sp pull_high_sense pull vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ strong, so the threshold sits high
 xpull_high_sn pull_high_sense pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the threshold sits high
 xpull_highp pull_high pull_high_sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -63,6 +62,7 @@ xrelease_n1 release track vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 xrelease_n2 release pull_high_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 * pass = not(hold or (track_b and pass_b)), then two inverters
+* pass rises once hold is low, and falls once pass_b is high.
 * pass_b sits next to pass_pre for the same reason
 xpass_p1 pass_pre hold pass_up vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xpass_p2 pass_up track_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -76,6 +76,7 @@ xpassp pass pass_buf vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.5
 xpassn pass pass_buf vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10.6 um of track gate nmos, about 30 fF
 
 * pass_b = nand(track, pass), then two inverters
+* the pmos of the track gates close after the nmos and open first.
 xpass_b_p1 pass_b_pre track vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 xpass_b_p2 pass_b_pre pass vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, for less overshoot through the overlap
 xpass_b_n1 pass_b_pre pass pass_b_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, twice the width

@@ -17,7 +17,7 @@ ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices.
  [sampling_phases]: one break-before-make sequence for all twelve sampling drivers, from the sample signal
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The estimator, the corrected output DOUT, the Python model and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The conversion part of the Python model (`anidi/model.py`) is built. The estimator, the corrected output DOUT, the rest of the model and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
 
 ## Results
 
@@ -102,7 +102,7 @@ Every code of the dc bench at tt stayed within 0.01 LSB of the undamped run.
 | `layout/` | the script that draws the capacitor array |
 | `rtl/` | sequencer, LFSR and the d_cosim wrapper |
 | `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, and the crossed-corner configuration |
-| `anidi/` | Python: device tables, array weights and code reconstruction, linearity and SNDR measurement, bench post-processing |
+| `anidi/` | Python: device tables, array weights and code reconstruction, linearity, SNDR and SFDR measurement, bench post-processing, the conversion part of the model |
 | `tests/` | pytest cases and the sequencer testbench; `tests/faults/` holds planted faults |
 | `doc/` | design review, design notes, calibration rules, the drawn array |
 | `signoff/` | configurations, locked limits and the pending list |
