@@ -45,6 +45,7 @@ Sampling driver with its own interlock
    * A plate going to VREF was drained and its neighbours went to -0.24 V, because the gate rose while the series NMOS still conducted. The gate is released only after the series NMOS is off.
    * The falling gate coupled through the output NMOS into the plate at track fall (-0.14 V). The output NMOS is 0.2 um a unit now.
    * The series NMOS still conducted below threshold when the track gate closed at ff_hot (24 uA from bus to ground). The shared sequence closes the track gate only once pull is below about 0.5 V, and pull goes on to ground.
+   * The d5 plate fell to -0.10 V at ff_hot when a small driver let go of its plate while the start code was still moving the top plate. The shared sequence holds every plate until pull has fallen, about 1 ns after track rise.
    * Inner nodes of its stacks overshot to 2.03 V and dipped to -0.5 V. After their fixes the margin to VDDA + 0.1 V was 4 to 6 mV.
 
 Sampling driver cost
@@ -144,7 +145,7 @@ In the clean-clone run of ``.ci/run`` at commit 63a42fc the wakeup row reads 0.2
 Crossed corners
 ---------------
 
-Every block bench was run once at the crossings that the specification's ranges allow, outside the sign-off, with ``make crossed`` (``benches/crossed.toml``): sf and fs at 1.8 V and 27 C, ss at 1.71 V and -40 C with low resistors and capacitors, and ff at 1.71 V and 85 C with low resistors and capacitors. The array alone was not run there, because it holds no transistor and its capacitor corners are those of ss_cold and ff_hot.
+Every block bench was run once at the crossings that the specification's ranges allow, outside the sign-off, with ``make crossed`` (``benches/crossed.toml``) on the cells of commit 63a42fc: sf and fs at 1.8 V and 27 C, ss at 1.71 V and -40 C with low resistors and capacitors, and ff at 1.71 V and 85 C with low resistors and capacitors. The array alone was not run there, because it holds no transistor and its capacitor corners are those of ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,7 @@ The clean-clone run of `.ci/run` at commit 63a42fc on 2026-12-20 took 41 min 23 
 | power | 5 | tt | 2.6 | 2.6 |
 | comparator_offset, comparator_noise | none | 5 samples, 3 corners | 0.3 | 1.7 |
 
-The machine was slower on that day than on the day of the earlier runs. The first interlocked sampling drivers (40 transistors each, 3,571 circuit equations in all) gave way to a shared sequence (9 transistors a driver, 1,871 equations), and the first 3.9 us of the wakeup deck at tt then took 85.1 s of analysis against 202.8 s, both decks on one thread and run side by side on the same machine. The wakeup bench with the first drivers passed its 30 minute limit on that machine while three other runs shared it. The wakeup bench spends about two thirds of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 2 ns maximum step, and ngspice's KLU solver in place of Sparse (13% faster), each moved a code of the wakeup bench at ss_cold by one LSB and so the row by a quarter of a LSB, and neither is used.
+The first interlocked sampling drivers (40 transistors each, 3,571 circuit equations in all) gave way to a shared sequence (9 transistors a driver, 1,871 equations), and the first 3.9 us of the wakeup deck at tt then took 85.1 s of analysis against 202.8 s, both decks on one thread and run side by side on the same machine. On that machine the wakeup bench with the first drivers ran past its 30 minute limit with three other runs beside it, where it had taken 16 to 17 minutes in the clean-clone run of commit 65da9f3 (44 min 36 s and 184 CPU-minutes in all), so the machine ran at about half the speed of that day. The wakeup bench spends about two thirds of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 2 ns maximum step, and ngspice's KLU solver in place of Sparse (13% faster), each moved a code of the wakeup bench at ss_cold by one LSB and so the row by a quarter of a LSB, and neither is used.
 
 The reference and supply decoupling is damped inside the macro (`vref_decap`, `vdda_decap`), because the package's 1 nH and 0.5 Ohm against undamped decoupling rang at about 1.3 GHz and held ngspice's step near 44 ps. Measured on three conversions of the dc deck at tt on the first converter, before the front end changed:
 
