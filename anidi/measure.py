@@ -86,3 +86,70 @@ def sfdr_db(codes, cycles):
         raise MeasureError("no sine in the codes")
     spurs = np.delete(spectrum[1:], cycles - 1)
     return 10 * np.log10(carrier / spurs.max())
+
+
+def transition_inl(codes, count):
+    """INL at each code transition from the code density of a sine (IEEE 1241), endpoint fit, in LSB.
+
+    codes: integer output codes of a sine that stays inside 0 and count - 1 and reaches both ends.
+    Returns the INL of transitions 1 to count - 1, where transition k sits between codes k - 1 and k.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 4 * count:
+        raise MeasureError(f"at least {4 * count} codes are needed for {count} codes")
+    if not np.issubdtype(codes.dtype, np.integer):
+        raise MeasureError("codes must be integers")
+    if codes.min() < 0 or codes.max() > count - 1:
+        raise MeasureError("a code lies outside the range")
+    histogram = np.bincount(codes, minlength=count)
+    low = int(np.flatnonzero(histogram)[0])
+    high = int(np.flatnonzero(histogram)[-1])
+    if high - low < 3:
+        raise MeasureError("the sine covers too few codes")
+    # the sine's transition levels, from the cumulative density, in units of its amplitude
+    cumulative = np.cumsum(histogram)[low:high] / codes.size
+    levels = -np.cos(np.pi * cumulative)
+    steps = np.arange(low + 1, high + 1)
+    slope = (levels[-1] - levels[0]) / (steps[-1] - steps[0])
+    inl = (levels - (levels[0] + slope * (steps - steps[0]))) / slope
+    result = np.full(count - 1, np.nan)
+    result[steps - 1] = inl
+    return result
+
+
+def fit_weights(raw, times, frequency, extra=None, total=1023.0):
+    """Bit weights under which the weighted decisions of a sine come closest to a sine.
+
+    raw: (samples, bits) decisions. extra: (samples, n) further known bits (the dither), whose
+    weights are fitted alongside and returned second. The weights of raw are scaled to sum to total.
+    Solves raw @ w + extra @ v = a cos + b sin + c in the least-squares sense, through the smallest
+    singular vector, so that the phase of the sine does not matter.
+    """
+    raw = np.asarray(raw, float)
+    times = _finite("times", times, 8)
+    if raw.ndim != 2 or raw.shape[0] != times.size:
+        raise MeasureError("raw needs one row a sample")
+    if not np.all(np.isin(raw, (0, 1))):
+        raise MeasureError("decisions must be 0 or 1")
+    columns = [raw]
+    if extra is not None:
+        extra = np.asarray(extra, float)
+        if extra.ndim != 2 or extra.shape[0] != times.size or not np.all(np.isin(extra, (0, 1))):
+            raise MeasureError("extra needs one row of 0 or 1 a sample")
+        columns.append(extra)
+    if not frequency > 0:
+        raise MeasureError("the frequency must be positive")
+    phase = 2 * np.pi * frequency * times
+    matrix = np.column_stack(columns + [-np.cos(phase), -np.sin(phase), -np.ones_like(phase)])
+    _, singular, vectors = np.linalg.svd(matrix, full_matrices=False)
+    # a bit that never changes, or copies another, leaves an exact null direction of its own
+    if singular[-1] < 1e-9 * singular[0] or singular[-2] < 1e-6 * singular[0]:
+        raise MeasureError("a bit never changes or copies another, so its weight is not defined")
+    solution = vectors[-1]
+    bits = raw.shape[1]
+    weights = solution[:bits]
+    if abs(weights.sum()) < 1e-12:
+        raise MeasureError("the fitted weights sum to zero")
+    scale = total / weights.sum()
+    fitted_extra = solution[bits:bits + (0 if extra is None else extra.shape[1])] * scale
+    return weights * scale, fitted_extra

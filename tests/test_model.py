@@ -130,3 +130,119 @@ def test_sfdr_reads_the_named_bin():
 def test_sfdr_refuses_bad_input(values, cycles):
     with pytest.raises(ValueError):
         measure.sfdr_db(values, cycles)
+
+
+def sine_codes(levels, size=2 ** 16, cycles=4099, amplitude=0.97, count=1024):
+    """Integer codes of a sine through a quantizer with the given transition levels (in LSB)."""
+    index = np.arange(size)
+    signal = count / 2 + amplitude * count / 2 * np.sin(2 * np.pi * cycles * index / size + 0.2)
+    return np.searchsorted(levels, signal, side="right")
+
+
+def test_inl_of_an_ideal_quantizer_is_small():
+    levels = np.arange(1, 1024, dtype=float)
+    inl = measure.transition_inl(sine_codes(levels, size=2 ** 18), 1024)
+    assert np.nanmax(np.abs(inl)) < 0.2
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5, 1.0])
+def test_inl_finds_a_moved_transition_at_its_code(shift):
+    levels = np.arange(1, 1024, dtype=float)
+    levels[511] += shift
+    inl = measure.transition_inl(sine_codes(levels, size=2 ** 18), 1024)
+    # transition 512 sits between codes 511 and 512
+    assert inl[511] == pytest.approx(shift, abs=0.12)
+    assert abs(inl[510]) < 0.15 and abs(inl[512]) < 0.15
+
+
+def test_inl_ignores_gain_and_offset():
+    levels = 3.0 + 1.02 * np.arange(1, 1024, dtype=float)
+    inl = measure.transition_inl(sine_codes(levels, size=2 ** 18), 1024)
+    assert np.nanmax(np.abs(inl)) < 0.2
+
+
+@pytest.mark.parametrize("values, count", [
+    (np.arange(100), 1024),
+    (np.linspace(0, 1000, 8192), 1024),
+    (np.full(8192, 5), 1024),
+    (np.concatenate([np.arange(1024), [1024]] * 8), 1024),
+    (np.concatenate([np.arange(1024), [-1]] * 8), 1024),
+])
+def test_inl_refuses_bad_input(values, count):
+    with pytest.raises(ValueError):
+        measure.transition_inl(values, count)
+
+
+def sine_decisions(weights_p, weights_n, size, cycles, phase=0.0):
+    """Times, frequency, dither and raw decisions of a 0.9 full-scale sine at 1 MS/s."""
+    times = np.arange(size) * 1e-6
+    frequency = cycles / size * 1e6
+    fraction = 0.9 * np.sin(2 * np.pi * frequency * times + phase)
+    dither = model.dither_bits(model.lfsr_states(size))
+    return times, frequency, dither, model.convert(fraction, dither, weights_p, weights_n)
+
+
+def mismatched_pair(seed, scale):
+    errors = model.unit_errors(np.random.default_rng(seed), 1)
+    weights = ideal_top_weights()
+    return (model.mismatched_weights(weights, scale * errors[:, 0])[0],
+            model.mismatched_weights(weights, scale * errors[:, 1])[0])
+
+
+def test_weight_fit_recovers_the_weights_of_a_mismatched_array():
+    # ten times the kit's mismatch, so the fit has errors worth finding
+    weights_p, weights_n = mismatched_pair(5, 10)
+    times, frequency, dither, raw = sine_decisions(weights_p, weights_n, 2 ** 14, 4099, phase=1.1)
+    expected, expected_dither = codes.differential_weights(weights_p, weights_n)
+    fitted, fitted_dither = measure.fit_weights(raw, times, frequency, extra=dither)
+    # d4 and d5 are nearly complementary in the decisions, so their split is the least certain
+    assert np.max(np.abs(fitted - expected)) < 0.2
+    # the dither is subtracted, so its fitted weights come out negative
+    assert np.max(np.abs(fitted_dither + expected_dither)) < 0.1
+    # the ideal weights miss by what the mismatch moved
+    ideal, _ = codes.ideal_weights()
+    assert np.max(np.abs(fitted - ideal * expected.sum() / ideal.sum())) > 0.5
+
+
+def test_weight_fit_gives_the_sndr_of_the_converter():
+    weights_p, weights_n = mismatched_pair(9, 1)
+    times, frequency, dither, raw = sine_decisions(weights_p, weights_n, 2 ** 13, 2053)
+    fitted, fitted_dither = measure.fit_weights(raw, times, frequency, extra=dither)
+    true_weights, true_dither = codes.differential_weights(weights_p, weights_n)
+    ideal, ideal_dither = codes.ideal_weights()
+
+    def sndr(bit_weights, dither_weights):
+        return measure.sndr_db(times, raw @ bit_weights - dither @ dither_weights, frequency)
+
+    # 0.9 of the 496 LSB that the input reaches, against the noise of a 1 LSB step
+    known = 10 * np.log10((0.9 * 496) ** 2 / 2 * 12)
+    assert sndr(true_weights, true_dither) == pytest.approx(known, abs=0.3)
+    assert sndr(fitted, -fitted_dither) >= sndr(true_weights, true_dither) - 0.05
+    assert sndr(ideal, ideal_dither) < sndr(true_weights, true_dither) - 0.5
+
+
+def test_weight_fit_refuses_the_ideal_array():
+    # with ideal weights and no noise d4 is exactly the complement of d5
+    weights = ideal_top_weights()
+    times, frequency, dither, raw = sine_decisions(weights, weights, 2 ** 12, 1021)
+    assert np.all(raw[:, 4] + raw[:, 5] == 1)
+    with pytest.raises(ValueError):
+        measure.fit_weights(raw, times, frequency, extra=dither)
+
+
+@pytest.mark.parametrize("case", ["constant bit", "copied bit", "not bits", "short"])
+def test_weight_fit_refuses_bad_input(case):
+    size = 512
+    times = np.arange(size) * 1e-6
+    rng = np.random.default_rng(2)
+    raw = rng.integers(0, 2, size=(size, 4))
+    if case == "constant bit":
+        raw[:, 2] = 1
+    if case == "copied bit":
+        raw[:, 3] = raw[:, 1]
+    if case == "not bits":
+        raw = raw * 2
+    if case == "short":
+        raw = raw[:100]
+    with pytest.raises(ValueError):
+        measure.fit_weights(raw, times, 1e3)

@@ -102,7 +102,7 @@ Every code of the dc bench at tt stayed within 0.01 LSB of the undamped run.
 | `layout/` | the script that draws the capacitor array |
 | `rtl/` | sequencer, LFSR and the d_cosim wrapper |
 | `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, and the crossed-corner configuration |
-| `anidi/` | Python: device tables, array weights and code reconstruction, linearity, SNDR and SFDR measurement, bench post-processing, the conversion part of the model |
+| `anidi/` | Python: device tables, array weights and code reconstruction, linearity, SNDR, SFDR and INL measurement, the sine weight fit, bench post-processing, the conversion part of the model |
 | `tests/` | pytest cases and the sequencer testbench; `tests/faults/` holds planted faults |
 | `doc/` | design review, design notes, calibration rules, the drawn array |
 | `signoff/` | configurations, locked limits and the pending list |
