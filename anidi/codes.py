@@ -42,6 +42,16 @@ def mim_parameters(corner):
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 
+def mim_mismatch():
+    """Kit mismatch coefficient of cap_mim_m3_1: sigma(dC/C) is this over sqrt(area in um^2)."""
+    path = pdk_dir() / "continuous" / "models_global.spice"
+    for line in path.read_text().splitlines():
+        match = re.match(r"\+?\s*sw_mm_cmim\s*=\s*([0-9.eE+-]+)", line.strip())
+        if match:
+            return float(match.group(1))
+    raise NetlistError(f"{path}: sw_mm_cmim not found")
+
+
 def subckt_lines(text, name):
     """Logical lines of one subcircuit, continuations joined and comments dropped."""
     joined = []

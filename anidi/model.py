@@ -14,8 +14,7 @@ UNITS = np.array([1, 2, 4, 8, 16, 1, 1, 2, 4, 8, 15])
 MSB = np.arange(5, 11)
 LSB = np.arange(0, 5)
 
-# kit mismatch of cap_mim_m3_1: sigma(dC/C) = 4.7e-3 / sqrt(area in um^2), drawn 2 x 2 um
-MIM_MISMATCH = 4.7e-3
+# drawn side of a unit, before the kit's width offset
 UNIT_SIDE_UM = 2.0
 
 SEED = 0xACE1
@@ -39,10 +38,14 @@ def dither_bits(states):
     return np.stack([(states >> 5) & 1, (states >> 10) & 1, (states >> 15) & 1], axis=-1)
 
 
-def unit_errors(rng, seeds, dw_um=0.15):
-    """Relative error of every unit of both sides: (seeds, side, bit, unit), zero-padded to 16 units."""
-    side = UNIT_SIDE_UM + dw_um
-    sigma = MIM_MISMATCH / side
+def unit_errors(rng, seeds, corner):
+    """Relative error of every unit of both sides: (seeds, side, bit, unit), zero-padded to 16 units.
+
+    sigma(dC/C) is the kit's coefficient over the square root of the unit's area at the corner.
+    """
+    _, offset = codes.mim_parameters(corner)
+    side = UNIT_SIDE_UM + offset
+    sigma = codes.mim_mismatch() / side
     errors = rng.normal(0.0, sigma, size=(seeds, 2, 11, 16))
     mask = np.arange(16)[None, :] < UNITS[:, None]
     return errors * mask

@@ -58,9 +58,10 @@ Shared sampling sequence
    * The inner nodes of the two AND-OR-INVERT gates fell to -0.17 V when the lower device of a stack turned off while the output was low. The device that turns off last sits next to the output now, which has risen by then.
    * A plate whose bit is low floats from the rise of hold until the foot is grounded, and the plates going to VREF lift it through the top plate, which lifted its gate to 1.92 V through the output pair. Its gate is held through xgate_firm until pull is high (release). The first xgate_firm sat in parallel with the gate pull-up and fought the NMOS of every high bit, whose gates stayed at 0.2 V, which slowed their plates and took the top plate to -0.06 V. It sits in series with the bit's own PMOS now.
    * The fast rise of hold let the gates of the high bits fall in 0.1 ns, and their overlap pulled every plate on the shared foot to -0.10 V at a 0 V input. hold rises through a 1 um long PMOS now, with a keeper once it is past the threshold.
+   * Moving xgatep to the VDDA end of the gate pull-up, to shield gate_up, took gate and gate_mid to -0.22 V and gate_up to 1.95 V at tt, so it went back. A weaker pull_set_b PMOS, tried against the kick on pull_up, lifted pull_set_b to 1.95 V and took pull_set_mid to -0.10 V, and went back as well. A wider NMOS on hold_sense made its undershoot worse (-0.13 V at ss_cold), and a 2 um PMOS on hold gained 1 mV at sf but took inner nodes to -0.117 V at ss_cold with low passives. Neither was kept.
    * Edges coupled into neighbouring nodes: release_up reached 2.06 V, and pull_up, gate_up, pull_high_b, hold_sense, track_b and hold_b moved up to 0.1 V past a rail. Stack order, narrower devices on the fast edges, slower edges where the timing allows it, a sense inverter ahead of pull_high_b and a 4 fF MIM on gate_up fixed them.
 
-   The block bench now reads, at tt, ss_cold and ff_hot: inner nodes from -0.079 to 1.883 V, -0.078 to 1.794 V and -0.083 to 1.978 V (12 to 17 mV inside VDDA + 0.1 V), plates from -0.084, -0.086 and -0.086 V, trial settling 3.5, 6.1 and 2.6 ns, and settling after track fall 13.9, 20.6 and 10.2 ns. At ff_hot up to 3.7 uA runs from the bus to a rail for a moment at a track edge.
+   The block bench (schematic, ``signoff sim`` on the cells of commit 63a42fc) now reads, at tt, ss_cold and ff_hot: inner nodes from -0.079 to 1.883 V, -0.078 to 1.794 V and -0.083 to 1.978 V (12 to 17 mV inside VDDA + 0.1 V), plates from -0.084, -0.086 and -0.086 V, trial settling 3.5, 6.1 and 2.6 ns, and settling after track fall 13.9, 20.6 and 10.2 ns. At ff_hot up to 3.7 uA runs from the bus to a rail for a moment at a track edge.
 
 Sampling switch and LSB reset
 -----------------------------
@@ -90,7 +91,7 @@ Boosted devices at the sample edge (open)
    In hold, four boosted devices (connect, follow, charge and protect) sit at exactly VDDA between a node at VDDA and a node at ground, so any disturbance exceeds the plan's limit of VDDA across a boosted device. ``block_bootstrap`` reads 1.812 V at tt, 1.724 V at ss_cold and 1.901 V at ff_hot, 12 to 14 mV above VDDA for about 30 ps, and the crossed corners read the same. Three disturbances add up. The rising edge of sample couples through the gate-drain overlap of xstart (about 0.19 fF) into on_gate, which only the minimum xrelease PMOS (about 7.6 kOhm) holds, so on_gate rises 13 mV above VDDA. Then the falling pull_on couples through the wide xpull into clamp and through xprotect into gate, which dip to -18 mV. Last, VDDA rings in hold while xcharge refills the boost capacitor. A slower xcharge (0.42 / 1 um) removes the third at tt and ss_cold and leaves 1.1 mV at ff_hot, and a wider xrelease removes the first but fights xstart and reaches 1.908 V at tt, so neither was kept. A second attempt drove xstart from a slower copy of sample, or from release_b, and opened a window in which on_gate or gate floats, which reached 1.95 to 2.21 V, and with nothing else moving the falling pull_on alone pulled gate and clamp to -95 mV through the overlap of xpull after it had turned off. A third attempt reordered the turn-on. A cascode gated by VDDA between on_gate and xstart removed the coupling of sample into on_gate, a 0.5 um long pull_on fall let xconnect conduct before xpull turned off, and the logic ran from an RC-filtered supply (a 0.42 / 1.5 um PMOS into about 0.84 pF of MOS capacitance). That left 2.0 to 4.3 mV above VDDA (1.802 V at tt, 1.714 V at ss_cold, 1.892 V at ff_hot), from two disturbances not seen before. The cell's own current rings the VDDA pin by 2 mV at tt and 9 mV at ff_hot about 2 to 3 ns into hold, and at turn-on the charge of on_gate lifts the bottom plate by 10 to 50 mV, which the boost capacitor carries onto cap_top. With the gate at 0 V in hold and on_gate and cap_top at VDDA, any ringing of the pin is counted, so trimming parasitic charges only trades millivolts. A fix needs the gate to sit a little above ground in hold, or a quieter VDDA at the cell. The third attempt costs area and was not kept. The item stays open in ``signoff/pending`` with the figures of the cell as built.
 
 Logic nodes at the sample edges (open)
-   ``block_bootstrap`` now prints the extremes of the switch's logic nodes, and they leave -0.1 V to VDDA + 0.1 V: bottom_mid and pass_mid reach -0.157 V and pass 1.902 V at tt, and bottom_mid -0.164 V at ss_cold and -0.171 V at ff_hot. In both NAND gates late turns off last and sits at the ground end of the stack, so the inner node floats at ground when late falls and its overlap kicks it down. With late next to the outputs the inner nodes stayed above -0.057 V, but the outputs then coupled into late and sample_delayed, which reached 1.916 V and -0.117 V at tt, and the highest node reached 2.025 V at ff_hot, so the cell was left as it was. The item stays open in ``signoff/pending``.
+   ``block_bootstrap`` now prints the extremes of the switch's logic nodes, and on the schematic they leave -0.1 V to VDDA + 0.1 V: bottom_mid and pass_mid reach -0.157 V and pass 1.902 V at tt, and bottom_mid -0.164 V at ss_cold and -0.171 V at ff_hot. In both NAND gates late turns off last and sits at the ground end of the stack, so the inner node floats at ground when late falls and its overlap kicks it down. With late next to the outputs the inner nodes stayed above -0.057 V, but the outputs then coupled into late and sample_delayed, which reached 1.916 V and -0.117 V at tt, and the highest node reached 2.025 V at ff_hot, so the cell was left as it was. The item stays open in ``signoff/pending``.
 
 Array and reference drivers
 ---------------------------

@@ -70,10 +70,13 @@ def test_a_wrong_decision_beyond_the_redundancy_shows():
 
 def test_unit_mismatch_follows_the_kit():
     rng = np.random.default_rng(3)
-    errors = model.unit_errors(rng, 400)
+    errors = model.unit_errors(rng, 400, "tt")
     assert np.all(errors[:, :, 0, 1:] == 0)
     assert np.all(errors[:, :, 10, 15:] == 0)
     assert np.std(errors[:, :, 10, :15]) == pytest.approx(4.7e-3 / 2.15, rel=0.05)
+    # the kit's width offset is 0.245 um at cap high
+    cold = model.unit_errors(np.random.default_rng(3), 400, "ss_cold")
+    assert np.std(cold[:, :, 10, :15]) == pytest.approx(4.7e-3 / 2.245, rel=0.05)
     weights = ideal_top_weights()
     scaled = model.mismatched_weights(weights, errors[:, 0])
     relative = scaled[:, 10] / weights[10] - 1
@@ -183,7 +186,7 @@ def sine_decisions(weights_p, weights_n, size, cycles, phase=0.0):
 
 
 def mismatched_pair(seed, scale):
-    errors = model.unit_errors(np.random.default_rng(seed), 1)
+    errors = model.unit_errors(np.random.default_rng(seed), 1, "tt")
     weights = ideal_top_weights()
     return (model.mismatched_weights(weights, scale * errors[:, 0])[0],
             model.mismatched_weights(weights, scale * errors[:, 1])[0])

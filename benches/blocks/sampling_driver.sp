@@ -33,7 +33,7 @@ xd8 in8 hold release pass pass_b foot bus out8 vref vdda 0 sampling_driver units
 xd7 in7 hold release pass pass_b foot bus out7 vref vdda 0 sampling_driver units=2
 xd6 in6 hold release pass pass_b foot bus out6 vref vdda 0 sampling_driver units=1
 xd5 in5 hold release pass pass_b foot bus out5 vref vdda 0 sampling_driver units=1
-* the other side's foot, loaded by the twelve units it would carry there
+* the other side's foot, with an estimate for the drains and wiring of its six drivers
 cfoot_n foot_n 0 20f
 
 * bottom plates, capm on top
