@@ -3,9 +3,11 @@
 Voltages at the top plates are in units of VREF, so a bottom plate that moves from VSS to VREF
 moves its side's top plate by its weight. Every array below is vectorised over conversions.
 """
+from dataclasses import dataclass
+
 import numpy as np
 
-from anidi import codes
+from anidi import codes, estimator, measure
 
 BOLTZMANN = 1.380649e-23
 
@@ -83,7 +85,8 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
 
     input_fraction: differential input over VREF at the sampling instant, kT/C included.
     dither: (..., 3) bits d0 to d2. weights_p, weights_n: top-plate steps of b0 to b10 a side,
-    broadcast against the conversions. noise, offset: comparator, in units of VREF at the top plates.
+    broadcast against the conversions. noise: comparator, in units of VREF at the top plates. offset:
+    the top-plate difference at which the comparator trips, in the same units.
     wrong: {bit: top-plate error} added to the comparison of that bit alone, to plant a decision error.
     A decision keeps its bit when the N top plate stands above the P top plate.
     """
@@ -91,27 +94,128 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
     input_fraction = np.asarray(input_fraction, float)
     dither = np.asarray(dither)
     shape = input_fraction.shape
+    weights_p = np.broadcast_to(np.asarray(weights_p, float), shape + (11,))
+    weights_n = np.broadcast_to(np.asarray(weights_n, float), shape + (11,))
     tracking_lsb_p = np.concatenate([dither, np.ones(shape + (2,), int)], axis=-1)
+
+    # top_difference is linear in the P trial bits, so each trial moves it by one step
+    step = weights_p + weights_n
     bits = np.zeros(shape + (11,), int)
     bits[..., 10] = 1
     bits[..., 5] = 1
+    difference = top_difference(bits, weights_p, weights_n, input_fraction, tracking_lsb_p)
 
     def decide(bit):
-        difference = top_difference(bits, weights_p, weights_n, input_fraction, tracking_lsb_p)
-        difference = difference + wrong.get(bit, 0.0)
+        compared = difference + wrong.get(bit, 0.0) - offset
         if noise > 0:
-            difference = difference + rng.normal(0.0, noise, size=shape)
-        return (difference + offset < 0).astype(int)
+            compared = compared + rng.normal(0.0, noise, size=shape)
+        return compared < 0
+
+    def change(bit, value):
+        nonlocal difference
+        difference = difference + (value - bits[..., bit]) * step[..., bit]
+        bits[..., bit] = value
 
     # d10 against the start code, then d9 to d6 with d4 as offset, then d5 to d0 plainly
-    bits[..., 10] = decide(10)
-    bits[..., 5] = 0
-    bits[..., 4] = 1
+    change(10, decide(10).astype(int))
+    change(5, 0)
+    change(4, 1)
     for bit in (9, 8, 7, 6):
-        bits[..., bit] = 1
-        bits[..., bit] = decide(bit)
-    bits[..., 4] = 0
+        change(bit, 1)
+        change(bit, decide(bit).astype(int))
+    change(4, 0)
     for bit in (5, 4, 3, 2, 1, 0):
-        bits[..., bit] = 1
-        bits[..., bit] = decide(bit)
+        change(bit, 1)
+        change(bit, decide(bit).astype(int))
     return bits
+
+
+# -1 dBFS of the codes left after the 3.5 LSB dither, about their middle
+RECORD = 1 << 18
+CYCLES = 4099
+PEAK_LSB = 10 ** (-1 / 20) * (1023 - 3.5) / 2
+CENTRE_LSB = (1023 - 3.5) / 2
+
+# the front end maps an input fraction x to code 508 + 496 x at zero dither
+ZERO_CODE, SPAN_CODE = 508.0, 496.0
+
+
+@dataclass
+class Parameters:
+    """Block parameters at one corner: the array's top-plate steps a side, in VREF units,
+    its sampled capacitance, and the comparator's noise and offset in volts."""
+    corner: str
+    side_weights: np.ndarray
+    sampled_farad: float
+    temperature_c: float
+    noise_v: float
+    offset_v: float
+    vref: float = 1.2
+
+
+def sine_fraction(count=RECORD, cycles=CYCLES):
+    codes_wanted = CENTRE_LSB + PEAK_LSB * np.sin(2 * np.pi * cycles * np.arange(count) / count)
+    return (codes_wanted - ZERO_CODE) / SPAN_CODE
+
+
+def fixed_weights(side_weights):
+    """The logic's starting weights: the array's own, as the estimator holds them."""
+    weights, dither_weights = codes.differential_weights(side_weights, side_weights)
+    return estimator.fixed(weights), estimator.fixed(dither_weights)
+
+
+def true_jumps(weights_p, weights_n):
+    """Excess step at each calibrated transition of a mismatched array, in LSB."""
+    weights, _ = codes.differential_weights(weights_p, weights_n)
+    return {bit: weights[list(estimator.ABOVE[bit])].sum() - weights[list(estimator.BELOW[bit])].sum() - 1
+            for bit in estimator.CALIBRATED}
+
+
+def settled_at(trace, truth, tolerance=0.25):
+    """First conversion after which every learned jump stays within tolerance of the truth, or None."""
+    latest = 0
+    for bit in estimator.CALIBRATED:
+        ends, values = trace[bit]
+        start = estimator.jumps(trace["initial"])[bit] / estimator.ONE
+        history = np.concatenate([[start], values / estimator.ONE])
+        times = np.concatenate([[0], ends + 1])
+        outside = np.flatnonzero(np.abs(history - truth[bit]) > tolerance)
+        if outside.size and outside[-1] == history.size - 1:
+            return None
+        if outside.size:
+            latest = max(latest, times[outside[-1] + 1])
+    return int(latest)
+
+
+def run_seed(parameters, seed, fraction, dither, wrong=None, noise_v=None):
+    """One mismatch seed: raw decisions, then DOUT before and after calibration, in LSB."""
+    rng = np.random.default_rng([seed, 0xA1D1])
+    errors = unit_errors(rng, 1, parameters.corner)[0]
+    weights_p = mismatched_weights(parameters.side_weights, errors[0])[0]
+    weights_n = mismatched_weights(parameters.side_weights, errors[1])[0]
+    noise_v = parameters.noise_v if noise_v is None else noise_v
+    sampled = fraction + rng.normal(0.0, ktc_sigma(parameters.sampled_farad, parameters.temperature_c) / parameters.vref,
+                                    size=fraction.shape)
+    raw = convert(sampled, dither, weights_p, weights_n, noise=noise_v / parameters.vref,
+                  offset=parameters.offset_v / parameters.vref, rng=rng, wrong=wrong)
+    start, start_dither = fixed_weights(parameters.side_weights)
+    trace, final = estimator.calibrate(raw, dither, start)
+    trace["initial"] = start
+    before = estimator.output(raw, dither, start, start_dither) / 4
+    after = estimator.output(raw, dither, final, start_dither) / 4
+    return before, after, trace, true_jumps(weights_p, weights_n)
+
+
+def run_seeds(parameters, seeds=100, count=RECORD, cycles=CYCLES, noise_v=None):
+    """SNDR before and after calibration, SFDR after, and conversions to settle, for each seed."""
+    fraction = sine_fraction(count, cycles)
+    dither = dither_bits(lfsr_states(count))
+    times = np.arange(count)
+    results = []
+    for seed in range(seeds):
+        before, after, trace, truth = run_seed(parameters, seed, fraction, dither, noise_v=noise_v)
+        results.append((measure.sndr_db(times, before, cycles / count),
+                        measure.sndr_db(times, after, cycles / count),
+                        measure.sfdr_db(after, cycles),
+                        settled_at(trace, truth)))
+    return results

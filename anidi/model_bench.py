@@ -1,0 +1,115 @@
+"""Model bench: block parameters simulated at the corner, then 100 mismatch seeds of a calibrated sine."""
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from anidi import bench, codes, measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+SEEDS = 100
+REACHED = 95
+
+# each sampled MSB bottom plate with its coupling to the top plate
+SAMPLED_BITS = [f"b{bit}" for bit in range(5, 11)]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise bench.BenchError(f"{name} is not set")
+    return value
+
+
+def simulate(folder, name, deck):
+    """Run one block deck on the corner's header and cells, and return its printed values."""
+    body = Path(deck).read_text().split("\n", 1)[1]
+    text = "\n".join([
+        f"{name}, model parameters",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        body,
+    ])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", printed, re.IGNORECASE | re.MULTILINE):
+        raise bench.BenchError(f"{name}: ngspice failed, see {log}")
+    values = {}
+    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", printed, re.MULTILINE):
+        values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def value(values, name, deck):
+    if name not in values:
+        raise bench.BenchError(f"{deck} printed no {name}")
+    return values[name]
+
+
+def array(netlist, corner):
+    """Top-plate steps of one side and the capacitance that samples the input."""
+    ports, caps = codes.capacitors(Path(netlist).read_text(), corner)
+    side = codes.bit_weights(ports, caps)
+    top = ports[0]
+    sampled = sum(farad for a, b, farad in caps if {a, b} & {top} and {a, b} & set(SAMPLED_BITS))
+    if sampled <= 0:
+        raise bench.BenchError("no sampling capacitance found in the array")
+    return side, sampled
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--noise-mv", type=float, help="comparator noise in place of the simulated one")
+    arguments = parser.parse_args()
+
+    folder = bench.run_folder()
+    corner = bench.corner()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    noise = simulate(folder, "comparator_noise", ROOT / "benches/comparator_noise.sp")
+    noise_mv = value(noise, "noise_mv", "comparator_noise")
+    trip = simulate(folder, "comparator_trip", ROOT / "benches/model/comparator_trip.sp")
+    offset_mv = value(trip, "trip_mv", "comparator_trip")
+    side, sampled = array(environment("SIGNOFF_NETLIST"), corner)
+    temperature = float(environment("SIGNOFF_TEMP"))
+    vref = float(environment("SIGNOFF_VREF"))
+
+    used_mv = noise_mv if arguments.noise_mv is None else arguments.noise_mv
+    parameters = model.Parameters(corner=corner, side_weights=side, sampled_farad=sampled,
+                                  temperature_c=temperature, noise_v=used_mv * 1e-3,
+                                  offset_v=offset_mv * 1e-3, vref=vref)
+    lsb_v = 2 * vref / 1024
+    print(f"comparator noise {noise_mv:.4f} mV (.noise estimate), used {used_mv:.4f} mV; "
+          f"trip point {offset_mv:.1f} mV; sampled {sampled * 1e15:.1f} fF a side; "
+          f"kT/C {model.ktc_sigma(sampled, temperature) / lsb_v:.3f} LSB rms")
+
+    results = model.run_seeds(parameters, seeds=SEEDS)
+    before = np.array([r[0] for r in results])
+    after = np.array([r[1] for r in results])
+    sfdr = np.array([r[2] for r in results])
+    unsettled = sum(r[3] is None for r in results)
+    settled = np.array([model.RECORD if r[3] is None else r[3] for r in results], float)
+    print("seed  uncalibrated (dB)  calibrated (dB)  SFDR (dB)  settled at")
+    for seed, r in enumerate(results):
+        print(f"{seed:4d}  {r[0]:17.2f}  {r[1]:15.2f}  {r[2]:9.2f}  {'-' if r[3] is None else r[3]}")
+    if unsettled:
+        print(f"{unsettled} of {SEEDS} seeds did not settle within {model.RECORD} conversions; they count as {model.RECORD}")
+
+    bench.figure("sndr_p95_db", measure.reached_by(after, REACHED))
+    bench.figure("sndr_uncalibrated_p95_db", measure.reached_by(before, REACHED))
+    bench.figure("calibration_loss_db", float(np.max(before - after)))
+    bench.figure("sfdr_db", measure.reached_by(sfdr, REACHED))
+    bench.figure("convergence_conversions", float(np.sort(settled)[REACHED - 1]))
+    bench.figure("noise_used_mv", used_mv)
+    return 0
+
+
+if __name__ == "__main__":
+    bench.run(main, "model")
