@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anidi import bench, codes, measure, model
+from anidi import bench, codes, estimator, measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = 100
@@ -64,6 +64,28 @@ def array(netlist, corner):
     return side, sampled
 
 
+def save_records(folder, parameters, results, after):
+    """Seeds, and the spectrum and learned steps of the seed at the 95th percentile, for the datasheet."""
+    with open(folder / "seeds.csv", "w") as table:
+        table.write("seed,uncalibrated_db,calibrated_db,sfdr_db,settled_at\n")
+        for seed, r in enumerate(results):
+            table.write(f"{seed},{r[0]:.4f},{r[1]:.4f},{r[2]:.4f},{'' if r[3] is None else r[3]}\n")
+    seed = int(np.argsort(after)[SEEDS - REACHED])
+    fraction = model.sine_fraction()
+    dither = model.dither_bits(model.lfsr_states(model.RECORD))
+    _, calibrated, trace, truth = model.run_seed(parameters, seed, fraction, dither)
+    spectrum = np.abs(np.fft.rfft((calibrated - calibrated.mean()) * np.hanning(calibrated.size))) ** 2
+    level = 10 * np.log10(spectrum / spectrum.max() + 1e-30)
+    np.savetxt(folder / "spectrum.csv", level, fmt="%.2f", header=f"seed {seed}, dB against the carrier", comments="")
+    with open(folder / "steps.csv", "w") as table:
+        table.write("bit,conversion,learned_lsb,true_lsb\n")
+        for bit in estimator.CALIBRATED:
+            start = estimator.jumps(trace["initial"])[bit] / estimator.ONE
+            table.write(f"{bit},0,{start:.4f},{truth[bit]:.4f}\n")
+            for end, learned in zip(*trace[bit]):
+                table.write(f"{bit},{end + 1},{learned / estimator.ONE:.4f},{truth[bit]:.4f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--noise-mv", type=float, help="comparator noise in place of the simulated one")
@@ -101,6 +123,8 @@ def main():
         print(f"{seed:4d}  {r[0]:17.2f}  {r[1]:15.2f}  {r[2]:9.2f}  {'-' if r[3] is None else r[3]}")
     if unsettled:
         print(f"{unsettled} of {SEEDS} seeds did not settle within {model.RECORD} conversions; they count as {model.RECORD}")
+
+    save_records(folder, parameters, results, after)
 
     bench.figure("sndr_p95_db", measure.reached_by(after, REACHED))
     bench.figure("sndr_uncalibrated_p95_db", measure.reached_by(before, REACHED))
