@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
 CORNER ?= tt
 
-.PHONY: all venv cosim layout layout-png tables test check signoff dc crossed clean
+.PHONY: all venv cosim layout layout-png tables test check signoff dc crossed flow clean
 
 all: venv cosim layout tables
 
@@ -59,6 +59,10 @@ crossed: venv cosim
 	  xargs -P 4 -n 2 sh -c '$(SIGNOFF) sim benches/crossed.toml $$0 --corner $$1 --samples 0 --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.log 2>&1 || touch build/crossed/$$0.$$1.failed'
 	grep -h "^[a-z_]* [a-z_]*: " build/crossed/*.log
 	@! ls build/crossed/*.failed 2>/dev/null
+
+# logic top through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	@python3 flow/run_flow.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,7 @@
 """Reading what a converter bench wrote: conversions and the array it simulated."""
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,12 +60,78 @@ def conversions(path, expected=None):
     return inputs, raw, dither, instants
 
 
+def columns(path, names):
+    """Further columns of a conversions table, by name."""
+    path = Path(path)
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable line ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: ragged table or a value that is not a number")
+    return [table[:, header.index(name)] for name in names]
+
+
+def simulate(folder, name, deck, header, netlist, value):
+    """Run a block deck on a corner's header and cells in the run folder, and return one printed value."""
+    body = Path(deck).read_text().split("\n", 1)[1]
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(f"{name}, block run\n.include {header}\n.include {netlist}\n{body}")
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", printed, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed, see {log}")
+    found = re.findall(rf"^{value}\s*=\s*([-+0-9.eE]+)\s*$", printed, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{name}: {log} holds {len(found)} values of {value}, one expected")
+    return float(found[0])
+
+
+def run_header(folder):
+    """The models, corner and parameters of a deck run: the lines of run.sp above its cells."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise BenchError(f"{deck} is missing")
+    lines = deck.read_text().splitlines()
+    try:
+        end = lines.index(".include cells.spice")
+    except ValueError:
+        raise BenchError(f"{deck}: no '.include cells.spice' line below the models") from None
+    header = Path(folder) / "header.spice"
+    header.write_text("\n".join(lines[1:end]) + "\n")
+    return header
+
+
 def array_weights(folder):
     """Weights of the array that the run simulated, from its cell netlist."""
     netlist = Path(folder) / "cells.spice"
     if not netlist.is_file():
         raise BenchError(f"{netlist} is missing")
     return codes.netlist_weights(netlist, corner())
+
+
+def side_weights(folder):
+    """Top-plate steps of one side of the array that the run simulated, in VREF units."""
+    netlist = Path(folder) / "cells.spice"
+    if not netlist.is_file():
+        raise BenchError(f"{netlist} is missing")
+    ports, caps = codes.capacitors(netlist.read_text(), corner())
+    return codes.bit_weights(ports, caps)
+
+
+def vref():
+    value = os.environ.get("SIGNOFF_VREF")
+    if not value:
+        raise BenchError("SIGNOFF_VREF is not set")
+    return float(value)
 
 
 def figure(name, value):

@@ -67,9 +67,11 @@ def weights_from_jumps(fixed_weights, learned):
 def check_stream(raw, dither):
     raw = np.asarray(raw)
     dither = np.asarray(dither)
+    if not (np.issubdtype(raw.dtype, np.integer) and np.issubdtype(dither.dtype, np.integer)):
+        raise EstimatorError("decisions and dither must be integers")
     if raw.ndim != 2 or raw.shape[1] != 11 or dither.shape != (raw.shape[0], 3):
         raise EstimatorError("raw needs eleven bits and dither three, one row a conversion")
-    if not (np.all(np.isin(raw, (0, 1))) and np.all(np.isin(dither, (0, 1)))):
+    if raw.size and (raw.min() < 0 or raw.max() > 1 or dither.min() < 0 or dither.max() > 1):
         raise EstimatorError("decisions and dither must be 0 or 1")
     return raw.astype(np.int64), dither.astype(np.int64)
 

@@ -80,6 +80,47 @@ def top_difference(bits_p, weights_p, weights_n, input_fraction, tracking_lsb_p)
     return msb_p - msb_n + lsb_p - lsb_n
 
 
+def start_bits(shape):
+    bits = np.zeros(tuple(shape) + (11,), int)
+    bits[..., 10] = 1
+    bits[..., 5] = 1
+    return bits
+
+
+def start_difference(input_fraction, dither, weights_p, weights_n):
+    """Top-plate difference at the start code, before the first decision."""
+    input_fraction = np.asarray(input_fraction, float)
+    tracking = np.concatenate([np.asarray(dither), np.ones(input_fraction.shape + (2,), int)], axis=-1)
+    return top_difference(start_bits(input_fraction.shape), weights_p, weights_n, input_fraction, tracking)
+
+
+def first_step(first_decision, weights_p, weights_n):
+    """Change of the top-plate difference from the first comparison to the second: d10 kept or
+    cleared, d5 cleared, d4 set and d9 set."""
+    step = np.asarray(weights_p, float) + np.asarray(weights_n, float)
+    return (np.asarray(first_decision) - 1) * step[10] - step[5] + step[4] + step[9]
+
+
+def front_end(inputs, dither, d10, first, second, weights_p, weights_n, vref):
+    """Gain and offset of the sampled input, and the scale of the top-plate steps, from the top-plate
+    difference before the first and second comparisons of converter frames.
+
+    Returns (gain, offset, scale): the model samples gain * x + offset for an input fraction x, and
+    the top plates move by scale times the array's own steps, because the comparator and the top
+    switches load them beyond the array's netlist.
+    """
+    inputs, first, second = (np.asarray(values, float) for values in (inputs, first, second))
+    fraction = inputs / vref
+    scale = float(np.median((second - first) / (first_step(d10, weights_p, weights_n) * vref)))
+    centre = start_difference(np.zeros_like(fraction), dither, weights_p, weights_n)
+    zero_dither = np.zeros((2, 3), int)
+    ends = start_difference(np.array([0.0, 1.0]), zero_dither, weights_p, weights_n)
+    measured = first / (scale * vref) - centre
+    fitted_slope, intercept = np.polyfit(fraction, measured, 1)
+    slope = ends[1] - ends[0]
+    return float(fitted_slope / slope), float(intercept / slope), scale
+
+
 def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0, rng=None, wrong=None):
     """Raw decisions (..., 11) of the set-and-test search as the sequencer runs it.
 
@@ -94,26 +135,27 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
     input_fraction = np.asarray(input_fraction, float)
     dither = np.asarray(dither)
     shape = input_fraction.shape
-    weights_p = np.broadcast_to(np.asarray(weights_p, float), shape + (11,))
-    weights_n = np.broadcast_to(np.asarray(weights_n, float), shape + (11,))
+    weights_p = np.asarray(weights_p, float)
+    weights_n = np.asarray(weights_n, float)
     tracking_lsb_p = np.concatenate([dither, np.ones(shape + (2,), int)], axis=-1)
 
     # top_difference is linear in the P trial bits, so each trial moves it by one step
     step = weights_p + weights_n
-    bits = np.zeros(shape + (11,), int)
+    bits = np.zeros(shape + (11,), np.int8)
     bits[..., 10] = 1
     bits[..., 5] = 1
     difference = top_difference(bits, weights_p, weights_n, input_fraction, tracking_lsb_p)
 
     def decide(bit):
-        compared = difference + wrong.get(bit, 0.0) - offset
+        compared = difference + (wrong.get(bit, 0.0) - offset)
         if noise > 0:
-            compared = compared + rng.normal(0.0, noise, size=shape)
+            compared = compared + noise * rng.standard_normal(size=shape)
         return compared < 0
 
     def change(bit, value):
         nonlocal difference
-        difference = difference + (value - bits[..., bit]) * step[..., bit]
+        moved = np.asarray(value, np.int8) - bits[..., bit]
+        difference = difference + moved * step[..., bit]
         bits[..., bit] = value
 
     # d10 against the start code, then d9 to d6 with d4 as offset, then d5 to d0 plainly
@@ -127,7 +169,7 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
     for bit in (5, 4, 3, 2, 1, 0):
         change(bit, 1)
         change(bit, decide(bit).astype(int))
-    return bits
+    return bits.astype(int)
 
 
 # -1 dBFS of the codes left after the 3.5 LSB dither, about their middle

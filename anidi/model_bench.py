@@ -1,8 +1,6 @@
 """Model bench: block parameters simulated at the corner, then 100 mismatch seeds of a calibrated sine."""
 import argparse
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +10,8 @@ from anidi import bench, codes, estimator, measure, model
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = 100
 REACHED = 95
+LONG_RECORD = 1 << 22
+LONG_CYCLES = 65537
 
 # each sampled MSB bottom plate with its coupling to the top plate
 SAMPLED_BITS = [f"b{bit}" for bit in range(5, 11)]
@@ -22,35 +22,6 @@ def environment(name):
     if not value:
         raise bench.BenchError(f"{name} is not set")
     return value
-
-
-def simulate(folder, name, deck):
-    """Run one block deck on the corner's header and cells, and return its printed values."""
-    body = Path(deck).read_text().split("\n", 1)[1]
-    text = "\n".join([
-        f"{name}, model parameters",
-        f".include {environment('SIGNOFF_HEADER')}",
-        f".include {environment('SIGNOFF_NETLIST')}",
-        body,
-    ])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    printed = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", printed, re.IGNORECASE | re.MULTILINE):
-        raise bench.BenchError(f"{name}: ngspice failed, see {log}")
-    values = {}
-    for match in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", printed, re.MULTILINE):
-        values[match.group(1)] = float(match.group(2))
-    return values
-
-
-def value(values, name, deck):
-    if name not in values:
-        raise bench.BenchError(f"{deck} printed no {name}")
-    return values[name]
 
 
 def array(netlist, corner):
@@ -73,10 +44,16 @@ def save_records(folder, parameters, results, after):
     seed = int(np.argsort(after)[SEEDS - REACHED])
     fraction = model.sine_fraction()
     dither = model.dither_bits(model.lfsr_states(model.RECORD))
-    _, calibrated, trace, truth = model.run_seed(parameters, seed, fraction, dither)
+    _, calibrated, _, _ = model.run_seed(parameters, seed, fraction, dither)
     spectrum = np.abs(np.fft.rfft((calibrated - calibrated.mean()) * np.hanning(calibrated.size))) ** 2
     level = 10 * np.log10(spectrum / spectrum.max() + 1e-30)
     np.savetxt(folder / "spectrum.csv", level, fmt="%.2f", header=f"seed {seed}, dB against the carrier", comments="")
+
+    # the learned steps over a record sixteen times longer, where d9 and d10 close windows too
+    count = LONG_RECORD
+    fraction = model.sine_fraction(count, LONG_CYCLES)
+    dither = model.dither_bits(model.lfsr_states(count))
+    _, _, trace, truth = model.run_seed(parameters, seed, fraction, dither)
     with open(folder / "steps.csv", "w") as table:
         table.write("bit,conversion,learned_lsb,true_lsb\n")
         for bit in estimator.CALIBRATED:
@@ -93,12 +70,12 @@ def main():
 
     folder = bench.run_folder()
     corner = bench.corner()
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
 
-    noise = simulate(folder, "comparator_noise", ROOT / "benches/comparator_noise.sp")
-    noise_mv = value(noise, "noise_mv", "comparator_noise")
-    trip = simulate(folder, "comparator_trip", ROOT / "benches/model/comparator_trip.sp")
-    offset_mv = value(trip, "trip_mv", "comparator_trip")
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    noise_mv = bench.simulate(folder, "comparator_noise", ROOT / "benches/comparator_noise.sp", header, netlist,
+                              "noise_mv")
+    offset_mv = bench.simulate(folder, "comparator_trip", ROOT / "benches/model/comparator_trip.sp", header, netlist,
+                               "trip_mv")
     side, sampled = array(environment("SIGNOFF_NETLIST"), corner)
     temperature = float(environment("SIGNOFF_TEMP"))
     vref = float(environment("SIGNOFF_VREF"))

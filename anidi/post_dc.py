@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 
-from anidi import bench, codes, measure
+from anidi import bench, codes, measure, model
 
+ROOT = Path(__file__).resolve().parent.parent
 REPEAT, SWEEP = (1, 5), [2, 3, 4, 6, 7, 8, 9, 10]
 UNDER, OVER = 11, 12
 LSB_PER_VOLT = 1024 / 2.4
@@ -38,6 +41,26 @@ def main():
 
     bench.figure("overrange_low_raw", raw[UNDER] @ ideal)
     bench.figure("overrange_high_raw", raw[OVER] @ ideal)
+
+    # the model at the same inputs and dither, on this run's array, front end and comparator
+    first, second = bench.columns(folder / "conversions.txt", ["first", "second"])
+    side = bench.side_weights(folder)
+    reference = bench.vref()
+    header = bench.run_header(folder)
+    trip = 1e-3 * bench.simulate(folder, "comparator_offset", ROOT / "benches/blocks/comparator_offset.sp", header,
+                                 folder / "cells.spice", "offset_mv")
+    gain, offset, scale = model.front_end(inputs, dither, raw[:, 10], first, second, side, side, reference)
+    modelled = model.convert(gain * inputs / reference + offset, dither, side, side,
+                             offset=trip / (scale * reference))
+    model_values = codes.reconstruct(modelled, dither, weights, dither_weights)
+    print("frame  code (LSB)  model (LSB)")
+    for frame in SWEEP:
+        print(f"{frame:5d}  {values[frame]:10.2f}  {model_values[frame]:11.2f}")
+    bench.figure("model_gain", gain)
+    bench.figure("model_offset_lsb", offset * model.SPAN_CODE)
+    bench.figure("model_step_scale", scale)
+    bench.figure("model_trip_mv", trip * 1e3)
+    bench.figure("model_error_lsb", np.max(np.abs(model_values[SWEEP] - values[SWEEP])))
     return 0
 
 

@@ -1,6 +1,10 @@
-* reads the input, decisions and dither of each conversion into conversions.txt
+* reads the input, decisions and dither of each conversion into conversions.txt, with the top-plate
+* difference 2 ns before the comparator's first and second rising edges
 .control
 let input = vector(frames)
+let first = vector(frames)
+let second = vector(frames)
+let held = vector(frames * 11)
 let rawword = vector(frames) * 0
 let ditherword = vector(frames) * 0
 let sampled = vector(frames)
@@ -16,6 +20,16 @@ while k lt frames
   meas tran vn find v(vinn) at=$&tsample
   let input[k] = vp - vn
   let sampled[k] = tsample
+  let compare = 0
+  while compare lt 11
+    let tcompare = tsample + 91.5n + compare * 62.5n
+    meas tran held_p find v(xadc.xcore.top_p) at=$&tcompare
+    meas tran held_n find v(xadc.xcore.top_n) at=$&tcompare
+    let held[k * 11 + compare] = held_p - held_n
+    let compare = compare + 1
+  end
+  let first[k] = held[k * 11]
+  let second[k] = held[k * 11 + 1]
   let bit = 0
   let weight = 1
   while bit lt 11
@@ -36,8 +50,14 @@ let input = tran1.input
 let instant = tran1.sampled
 let raw = tran1.rawword
 let dither = tran1.ditherword
+let first = tran1.first
+let second = tran1.second
 set wr_vecnames
 set wr_singlescale
-wrdata conversions.txt input raw dither instant
+wrdata conversions.txt input raw dither instant first second
+setplot new
+let comparison = vector(frames * 11)
+let held = tran1.held
+wrdata comparisons.txt held
 quit
 .endc

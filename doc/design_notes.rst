@@ -217,6 +217,25 @@ Every block bench was run once at the crossings that the specification's ranges 
 
 No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*), and the switch's logic nodes leave the rails by as much as at the main corners (see *Logic nodes at the sample edges*). The sampling driver rows come from the shared sequence. Its plates reach -0.098 V at sf, 2 mV inside the limit, which is the smallest margin met at any corner. The first interlocked driver had reached 1.8998 V on an inner node at fs.
 
+Calibration and model
+---------------------
+
+Estimator windows of 64 counts
+   With windows closing at N1 = 64, the learned weights were noisier than the mismatch they corrected. In the model at tt, over 40 seeds of 2^18 conversions, calibration cost the mean seed 0.18 dB and one seed 0.42 dB, and over 100 seeds one seed lost 0.61 dB. The learned steps of d7 to d9 ended 0.1 to 0.3 LSB off in every seed, because each window's estimate spreads by sqrt(8 / N1) LSB and d8 closed only 13 windows. At 128 counts the worst seed still lost 0.41 dB. Windows close at 256 counts now, where the worst seed of 40 lost 0.15 dB and the mean 0.005 dB, and the project's row ``calibration_loss`` holds the largest loss of any seed within 0.5 dB.
+
+Comparator slip not seen by the model
+   A comparator input pair sized four times too small (4 um) raised the comparator's .noise estimate from 0.163 to 0.236 mV at tt and its trip point by about 1.5 mV. Ten model seeds at tt with those figures kept 58.7 to 59.3 dB, because the model meets 56 dB even at the 0.5 mV limit (57.6 dB). The slip stays planted as a listed miss. A width typed as 1.6 um in place of 16 um on one device of the pair moves the trip point to 255 mV (a 4 mV a period ramp at tt), which clips the model's sine, and ten seeds fell to 25 dB, so that slip is planted as the caught one.
+
+Model against transistors at the dc inputs
+   The dc bench runs the model at its own inputs and dither, on the extracted array of the run, and the row ``model_agreement`` holds the largest code difference within 1 LSB. Four arrangements were run:
+
+   1. No front-end gain or offset, and no comparator offset: up to 1.3 LSB at ss_cold and 1.4 LSB at ff_hot.
+   2. The comparator trip point of the model bench (a 4 mV a period ramp, 3.0 mV at tt): up to 2 LSB at tt.
+   3. The front end measured on the top plates of the run (the difference 2 ns before the first and second comparisons gives the gain, offset and scale of the sampled input), and the trip point of a second comparator inside the dc deck (ramps of 0.5 mV a period): 0.99, 1.00 and 1.41 LSB at tt, ss_cold and ff_hot. The extra comparator moved the transistor code at -0.854 V at tt by one d2 step (dc_linearity from 0.53 to 0.81 LSB), so it was not kept.
+   4. The same front end, and the offset of the comparator_offset deck run by the post-processing on the run's own models and cells: 1.34, 1.29 and 0.99 LSB. This is the arrangement kept.
+
+   Each miss is one code whose last decisions sit within 0.5 mV of the comparator's trip. In the extracted array d2 weighs 4.33 LSB, so its steps are 1.33 LSB wide and one such decision costs more than 1 LSB. The top-plate difference before each comparison, read from the run, differs from the model's by up to 0.5 mV within a conversion, and the comparator in place trips between 0.07 and 0.39 mV at ff_hot, where its block run reads 0.90 mV. The model has no kickback and no voltage dependence of the top-plate parasitics, and those are the next candidates. The row stays listed.
+
 Logic in ngspice
 ----------------
 

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
-Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. Rows whose part is not built yet are in ``signoff/pending``.
+Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. The model rows come from the model bench in the same run, at each corner's block parameters. Rows whose part is not built yet are in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,27 +18,27 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Dither loaded into a capacitor that keeps its sampled state never reaches the residue. A d1 dither lost the d1 step and biased every MSB estimate by 2 LSB.
      - Serious
      - A slot after the switches open moves the LSB plates to the start code before the first comparison, which shifts the residue by 12 + D/2 LSB.
-     - The sequencer testbench checks every code of a ramp against the input plus its dither, with an ideal array, and fails on a dither that does not reach the residue. Row ``dither_reach``: the dc bench converts one input at dithers of 0 and 3.5 LSB, and the raw codes must move by the dither within 1 LSB. The model case of a planted 0.6 LSB d10 error is not built yet.
+     - The sequencer testbench checks every code of a ramp against the input plus its dither, with an ideal array, and fails on a dither that does not reach the residue. Row ``dither_reach``: the dc bench converts one input at dithers of 0 and 3.5 LSB, and the raw codes must move by the dither within 1 LSB. In the model, a +0.6 LSB error planted on d10 is recovered by the estimator within 0.15 LSB when the input dwells near the d10 transition (``tests/test_calibration.py``, met).
    * - R2
      - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
      - Serious
      - Sampling at code 512 (d10 and d5). DOUT saturation comes with the output adder.
-     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation is not built yet.
+     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation at 0 and 1023 LSB is a pytest case of the output adder's reference (``tests/test_calibration.py``, met).
    * - R3
      - A set-and-test trial recovers errors of one sign only, so an unsettled trial was fatal.
      - Serious
      - Each MSB trial carries half its redundancy as an offset (d5 for d10, d4 for d9 to d6).
-     - The sequencer testbench converts a ramp with an ideal array. The model case of +12 and -12 LSB decision errors at d9 is not built yet.
+     - The sequencer testbench converts a ramp with an ideal array. In the model, decision errors of +12 and -12 LSB at d9 leave the code within 1 LSB (``tests/test_model.py``, met).
    * - R4
      - DC inputs near a transition corrupt the histogram estimator.
      - Serious
      - Flatness bins, saturating counters, clamped and leaky updates, three-bit dither. See *Calibration and model*.
-     - Not built yet (estimator, model and logic bench).
+     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met).
    * - R5
      - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
      - Serious
      - DOUT with two fractional bits, leaky updates, the model prints SNDR before and after calibration.
-     - Not built yet (model row at the measured comparator noise, and a run at 0.5 mV).
+     - The model bench prints the uncalibrated SNDR beside the calibrated one at every corner, and the project's row ``calibration_loss`` holds the largest drop of any seed within 0.5 dB. Bench ``model_noise_limit`` runs the model with 0.5 mV of comparator noise (57.6 dB at tt, README). Windows close at N1 = 2^8 because 2^6 lost up to 0.42 dB (*Calibration and model*).
    * - R6
      - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
      - Serious
@@ -63,7 +63,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The convergence stretch row cannot be met for d10 with a -1 dBFS sine.
      - Minor
      - None. It stays a printed stretch row.
-     - Not built yet (model).
+     - The model bench prints ``convergence_conversions`` at every corner. Unmet, as expected: d10 closes no window within 2^18 conversions.
    * - R11
      - C_p reaches 3.6% of the array at ff_hot, so the claimed 2.33 Vpp range failed there.
      - Minor
@@ -83,17 +83,17 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - A model sine that is not coherent with many phases leaves most bins empty.
      - Minor
      - 4099 cycles in 2^18 conversions.
-     - Not built yet (model pytest case).
+     - pytest case on the model's sine (``tests/test_calibration.py``, met).
    * - S1
      - ``numpy.percentile(sndr, 95)`` reads the high tail, so 94 seeds at 54 dB and 6 at 57 dB would pass the SNDR row.
      - Serious
      - The figure is the largest SNDR that 95 of 100 seeds reach (``anidi.measure.reached_by``).
-     - pytest with that unequal set in both orders. The model row is not built yet.
+     - pytest with that unequal set in both orders. Row ``model_sndr`` uses it at every corner.
    * - S2
      - A steady input a quarter LSB above a transition passes the single flatness bin with Delta = 0 and erases a learned weight.
      - Serious
      - A second flatness bin of N0's class one NBW before the N0 bin. See *Calibration and model*.
-     - Not built yet (logic bench case with learned weights under DC inputs).
+     - pytest cases on the estimator's reference, started from learned weights, under DC inputs near each transition (``tests/test_calibration.py``, met). The logic bench case is not built yet.
    * - S3
      - Parasitic capacitance on the LSB node lowers d4 to d0 below d5, which opens gaps that no weight closes.
      - Serious
@@ -138,7 +138,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - With the transfer starting at code D/2, +105% gave a raw code of 1023 - D/2, so the top end clipped at a dither-dependent level.
      - Minor
      - The LSB tracking levels centre the transfer, with 12 LSB spare at the bottom and 15.5 or more at the top. DOUT saturation comes with the output adder.
-     - Rows ``overrange_low`` and ``overrange_high`` (raw codes 0 and 1023 at -105% and +105%) at every corner. DOUT is not built yet.
+     - Rows ``overrange_low`` and ``overrange_high`` (raw codes 0 and 1023 at -105% and +105%) at every corner. DOUT saturates at 0 and 1023 LSB in the output adder's reference (``tests/test_calibration.py``, met).
    * - B4
      - With no room below the transfer, a comparator offset beyond -5 mV clipped the -1.195 V input.
      - Minor

@@ -80,12 +80,12 @@ def model_plots(spec):
     plot, axes = figure()
     for bit in (7, 8, 9, 10):
         rows = table[table["bit"] == bit]
-        line, = axes.step(np.append(rows["conversion"], 2 ** 18), np.append(rows["learned_lsb"], rows["learned_lsb"][-1]),
+        line, = axes.step(np.append(rows["conversion"], 2 ** 22) / 1e6, np.append(rows["learned_lsb"], rows["learned_lsb"][-1]),
                           where="post", label=f"d{bit}")
         axes.axhline(rows["true_lsb"][0], color=line.get_color(), linestyle=":")
-    axes.set_xlabel("conversions")
+    axes.set_xlabel("conversions (millions)")
     axes.set_ylabel("step over 1 LSB (LSB)")
-    axes.set_title(f"Model, learned steps (solid) and true steps (dotted) at {worst}")
+    axes.set_title(f"Model at {worst}: learned (solid) and true (dotted) steps")
     axes.legend(fontsize=7)
     save(plot, "model_steps.png")
 

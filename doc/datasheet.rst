@@ -1,0 +1,97 @@
+ANIDI datasheet
+===============
+
+ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices. It converts at 1 MS/s from a 16 MHz clock, with one redundant decision, and takes a 2.4 Vpp differential input around a 0.6 V common mode against a 1.2 V reference. The input is sampled on the bottom plates of the six largest capacitor groups, so the top-plate parasitic scales the input and the array alike. A 16-bit LFSR puts 0 to 3.5 LSB of dither on the P-side LSB capacitors at each sample, and a background estimator learns the weights of the four largest bits from histograms of the raw codes sorted by the top dither bit. The corrected output DOUT carries two fractional bits. The macro powers down between bursts of conversions and needs no calibration cycle after power-down.
+
+Block diagram
+-------------
+
+::
+
+                          input bus
+   VINP --[bootstrap_switch]---+---- 6 x [sampling_driver] --> b10..b5 --+
+                                                                        [cdac P]--top_p--+
+                                       5 x [ref_driver] --> b4..b0 ------+   lsb_p        |
+                               [top_switch]: top plates to vcm, LSB nodes to VREF       [comparator]--[output_latch]
+                                       5 x [ref_driver] --> b4..b0 ------+   lsb_n        |           |
+                                                                        [cdac N]--top_n--+           v decision
+   VINN --[bootstrap_switch]---+---- 6 x [sampling_driver] --> b10..b5 --+
+                                                             anidi_logic: sar_sequencer, lfsr16,
+   VREF --[vref_decap]  --[vcm_divider]--> vcm               weight_estimator, output_adder --> DOUT
+   VDDA --[vdda_decap]   [sampling_phases]: shared break-before-make sequence
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VINP, VINN
+     - analog in
+     - differential input, 0 to 1.2 V each, common mode 0.6 V
+   * - VREF
+     - analog in
+     - 1.2 V reference
+   * - VDDA, VDDD, VSS
+     - supply
+     - analog 1.8 V, logic 1.8 V, common ground
+   * - CLK
+     - in
+     - 16 MHz, 16 periods a conversion, may stop during power-down
+   * - RST_N
+     - in
+     - asynchronous reset, active low
+   * - PD
+     - in
+     - power-down, active high, asynchronous
+   * - CAL_EN
+     - in
+     - enables weight updates
+   * - DOUT[11:0], VALID
+     - out
+     - corrected code in quarter LSB, saturated to 0 and 1023, and its strobe
+   * - RAW[10:0], DITHER[2:0]
+     - out
+     - raw decisions (d10 first) and the dither of the same conversion
+
+Conversion
+----------
+
+One conversion takes 16 periods of CLK. The sequencer runs on the falling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Falling edge
+     - Action
+   * - 0
+     - top plates clamped to VCM, LSB nodes to VREF
+   * - 1
+     - d10 to d5 bottom plates to the input bus, LSB plates to their tracking level, trial register to d10 and d5
+   * - 3
+     - top switches open (sampling instant), input switches open at least 1 ns later
+   * - 4
+     - LSB plates to the start code, comparator enabled
+   * - 5 to 15
+     - d10 to d0 registered, each with the next trial set
+   * - 15
+     - RAW, DITHER and VALID presented, LFSR stepped
+
+Each trial of d10 carries d5 as an offset, and each trial of d9 to d6 carries d4, so a wrong decision of up to 32 LSB at d10 and 16 LSB at d9 to d6 is recovered by the lower bits. A differential input of -1.2 V to +1.2 V lands on raw codes 12 to 1004 plus half the dither, so at least 12 LSB are left at each end for the comparator offset.
+
+DOUT is the sum of the raw decisions times the learned weights, less the dither times its extracted weights, shifted down by 12 LSB and scaled by 33/32 so that -1.2 V and +1.2 V map to 0 and 1023. It is given in quarter LSB (DOUT/4 in LSB of 2.34 mV) and saturates at 0 and 1023.
+
+Calibration
+-----------
+
+The estimator runs in the background on every conversion while CAL_EN is high and never stalls the converter. It starts from the weights of the extracted array and learns the step at each transition of d10, d9, d8 and d7 from histograms in bins of 2 LSB, counted until 256 codes fall in the reference bin. A window whose input density is not flat across the bins, or whose counter saturates, is discarded, so a DC input or a few multiplexed DC channels leave the weights where they are. An accepted window moves a step by one eighth of its error, clamped to 1 LSB. The rules are given in *Calibration and model*.
+
+With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs about 4 x 10^5 conversions for its first, so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB.
+
+Power-down and wake-up
+----------------------
+
+PD acts at once, whatever the state of CLK. The comparator clock stops, the input switches open, the top plates are clamped to VCM and the LSB nodes to VREF, and every bottom plate is driven to its trial bit, so no node leaves the rails however long the power-down lasts. The frame in progress is dropped without VALID. The estimator, the learned weights and the LFSR keep their state. Release is synchronised to CLK and starts a new frame with a full track phase, so the first code after release is valid.
