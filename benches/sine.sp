@@ -24,6 +24,7 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n pd valid
 .save v(valid) v(vinp) v(vinn) v(xadc.track)
 + v(raw0) v(raw1) v(raw2) v(raw3) v(raw4) v(raw5) v(raw6) v(raw7) v(raw8) v(raw9) v(raw10)
 + v(dither0) v(dither1) v(dither2)
++ v(xadc.xcore.top_p) v(xadc.xcore.top_n)
 .tran 0.1n 33.25u 0 1n
 
 .control

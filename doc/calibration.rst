@@ -57,7 +57,7 @@ Delta estimates the excess step J_k of the code just below the transition, over 
      - d7, d4
      - d6, d5, d3, d2, d1, d0
 
-J_k is the sum of the weights above less the sum below, less one LSB. The weights of d0 to d6 and of the three dither bits stay at the extracted array's values, and the learned steps start from the same array's, so the estimator starts from the extracted weights. CAL_EN low clears the counters and holds the weights.
+J_k is the sum of the weights above less the sum below, less one LSB. Because the bins sit at their nominal places, a step that is more than about 1 LSB from its nominal value is not learned: in a run of the reference with a d10 step of -1.77 LSB, none of 11 windows in 4 x 10^6 conversions was accepted. The extracted array's steps lie within 0.5 LSB of nominal at every corner, and unit mismatch adds 0.2 LSB rms. The weights of d0 to d6 and of the three dither bits stay at the extracted array's values, and the learned steps start from the same array's, so the estimator starts from the extracted weights. CAL_EN low clears the counters and holds the weights.
 
 Window length
 ~~~~~~~~~~~~~

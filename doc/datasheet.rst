@@ -78,7 +78,9 @@ One conversion takes 16 periods of CLK. The sequencer runs on the falling edge.
    * - 5 to 15
      - d10 to d0 registered, each with the next trial set
    * - 15
-     - RAW, DITHER and VALID presented, LFSR stepped
+     - d0 registered, LFSR stepped
+   * - 0 of the next frame
+     - DOUT, RAW and DITHER updated and held until the next conversion, VALID high for one period
 
 Each trial of d10 carries d5 as an offset, and each trial of d9 to d6 carries d4, so a wrong decision of up to 32 LSB at d10 and 16 LSB at d9 to d6 is recovered by the lower bits. A differential input of -1.2 V to +1.2 V lands on raw codes 12 to 1004 plus half the dither, so at least 12 LSB are left at each end for the comparator offset.
 
@@ -95,3 +97,44 @@ Power-down and wake-up
 ----------------------
 
 PD acts at once, whatever the state of CLK. The comparator clock stops, the input switches open, the top plates are clamped to VCM and the LSB nodes to VREF, and every bottom plate is driven to its trial bit, so no node leaves the rails however long the power-down lasts. The frame in progress is dropped without VALID. The estimator, the learned weights and the LFSR keep their state. Release is synchronised to CLK and starts a new frame with a full track phase, so the first code after release is valid.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project is listed at the three corners: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, resistors and capacitors low). The margin is taken at the worst corner or sample. Converter rows are transistor-level simulations in which the capacitor array is the extracted netlist of its layout and every other cell is its schematic. Model rows come from the model bench at each corner's block parameters, logic rows from the RTL in Verilator and Icarus, and flow rows from the routed logic top at the slow and fast Liberty corners with a 5% derate. dc_linearity_mismatch and comparator_offset run five fixed-seed mismatch samples at tt, and the comparator_offset figures are the mean less and plus three sigma. The comparator noise is a .noise estimate.
+
+.. include:: electrical.rst
+
+The figures come from the clean-clone run of ``.ci/run`` at commit e790086 on 2026-12-20. The sine burst of that run failed to read the top-plate nodes, which its deck did not save, so its figure comes from ``signoff sim`` of the sine bench at the same commit with those nodes saved.
+
+Unmet rows
+~~~~~~~~~~
+
+model_agreement is missed at tt (1.34 LSB) and ss_cold (1.29 LSB) and met at ff_hot (0.99 LSB), after three recorded attempts. Each miss is one code whose last decisions lie within 0.5 mV of the comparator's trip, at a d2 step, which is 1.33 LSB wide in the extracted array. The model has no comparator kickback and no voltage dependence of the top-plate parasitics. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after about 4 x 10^5 conversions of a -1 dBFS sine.
+
+With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 57.7 dB at tt, 57.9 dB at ss_cold and 57.4 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit e790086).
+
+Plots
+-----
+
+The plots are drawn by ``doc/plots.py`` from the run folders of the same run.
+
+.. figure:: dc_error.png
+
+   DC transfer error at the eight inputs, extracted array, endpoint fit, before calibration.
+
+.. figure:: model_spectrum.png
+
+   Calibrated spectrum of the model at the worst corner, the seed at the 95th percentile, 2^18 conversions.
+
+.. figure:: model_seeds.png
+
+   SNDR of the 100 model seeds before and after calibration at each corner. The dotted vertical line marks the sixth-lowest seed, which sets the row.
+
+.. figure:: model_steps.png
+
+   Learned steps of d7 to d10 over 2^22 conversions of a -1 dBFS sine for the same seed, against the seed's true steps.
+
+.. figure:: cdac_layout.png
+
+   One side of the drawn capacitor array.

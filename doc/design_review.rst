@@ -23,7 +23,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
      - Serious
      - Sampling at code 512 (d10 and d5). DOUT saturation comes with the output adder.
-     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation at 0 and 1023 LSB is a pytest case of the output adder's reference (``tests/test_calibration.py``, met).
+     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation at 0 and 1023 LSB is a pytest case of the output adder's reference (``tests/test_calibration.py``) and a case of the logic bench, whose DOUT must equal the reference's at every conversion (row ``logic_bench``).
    * - R3
      - A set-and-test trial recovers errors of one sign only, so an unsettled trial was fatal.
      - Serious
@@ -33,7 +33,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - DC inputs near a transition corrupt the histogram estimator.
      - Serious
      - Flatness bins, saturating counters, clamped and leaky updates, three-bit dither. See *Calibration and model*.
-     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met).
+     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met). The logic bench runs DC and multiplexed DC cases on the RTL, started from weights learned on a sine, and rows ``dc_weight_move`` and ``multiplexed_dc_weight_move`` hold the largest move within 0.25 LSB.
    * - R5
      - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
      - Serious
@@ -53,7 +53,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The model had no front-end gain, so model agreement was out of reach.
      - Serious
      - The model takes its gain and offset from a block run at each corner.
-     - dc bench prints ``front_end_gain`` at every corner. The agreement row waits for the model.
+     - dc bench prints ``front_end_gain`` and, from the top plates, the gain and offset that the model uses (``model_gain``, ``model_offset_lsb``) at every corner. Row ``model_agreement`` is open after three recorded attempts (1.29 to 1.34 LSB at tt and ss_cold), see *Design notes*.
    * - R9
      - The CPU budget left out mismatch samples and fault reruns.
      - Serious
@@ -93,7 +93,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - A steady input a quarter LSB above a transition passes the single flatness bin with Delta = 0 and erases a learned weight.
      - Serious
      - A second flatness bin of N0's class one NBW before the N0 bin. See *Calibration and model*.
-     - pytest cases on the estimator's reference, started from learned weights, under DC inputs near each transition (``tests/test_calibration.py``, met). The logic bench case is not built yet.
+     - pytest cases on the estimator's reference, started from learned weights, under DC inputs near each transition (``tests/test_calibration.py``, met). The logic bench runs the same cases on the RTL (rows ``dc_weight_move`` and ``multiplexed_dc_weight_move``).
    * - S3
      - Parasitic capacitance on the LSB node lowers d4 to d0 below d5, which opens gaps that no weight closes.
      - Serious

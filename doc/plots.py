@@ -40,7 +40,7 @@ def dc_error(spec):
     axes.axhline(-1.5, color="grey", linestyle=":")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("code error (LSB)")
-    axes.set_title("DC transfer error, extracted array, endpoint fit")
+    axes.set_title("DC transfer error, extracted array, endpoint fit", fontsize=10)
     axes.legend()
     save(plot, "dc_error.png")
 
@@ -62,7 +62,7 @@ def model_plots(spec):
     axes.axvline(5, color="grey", linestyle=":")
     axes.set_xlabel("seeds, in rising order")
     axes.set_ylabel("SNDR (dB)")
-    axes.set_title("Model, 100 mismatch seeds, 2^18 conversions")
+    axes.set_title("Model, 100 mismatch seeds, 2^18 conversions", fontsize=10)
     axes.legend(fontsize=7)
     save(plot, "model_seeds.png")
 
@@ -73,7 +73,7 @@ def model_plots(spec):
     axes.set_ylim(-140, 5)
     axes.set_xlabel("frequency (fs)")
     axes.set_ylabel("dB against the carrier")
-    axes.set_title(f"Model, calibrated, 95th-percentile seed at {worst} (Hann)")
+    axes.set_title(f"Model at {worst}, calibrated, seed at 95%", fontsize=10)
     save(plot, "model_spectrum.png")
 
     table = np.genfromtxt(folder / "steps.csv", delimiter=",", names=True)
@@ -85,7 +85,7 @@ def model_plots(spec):
         axes.axhline(rows["true_lsb"][0], color=line.get_color(), linestyle=":")
     axes.set_xlabel("conversions (millions)")
     axes.set_ylabel("step over 1 LSB (LSB)")
-    axes.set_title(f"Model at {worst}: learned (solid) and true (dotted) steps")
+    axes.set_title(f"Model at {worst}: learned and true (dotted) steps", fontsize=10)
     axes.legend(fontsize=7)
     save(plot, "model_steps.png")
 

@@ -1,6 +1,6 @@
 # ANIDI
 
-ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices. It converts at 1 MS/s from a 16 MHz clock with one redundant decision, takes a 2.4 Vpp differential input around a 0.6 V common mode against a 1.2 V reference from the board, and powers down between bursts of conversions. The input is sampled on the bottom plates of the six largest capacitor groups (d10 to d5) while the top plates are clamped to VCM. Pseudo-random dither from a 16-bit LFSR sets the tracking level of the P-side LSB capacitors at each sample, so that the four largest weights can later be calibrated in the background from dither-sorted code histograms.
+ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices. It converts at 1 MS/s from a 16 MHz clock with one redundant decision, takes a 2.4 Vpp differential input around a 0.6 V common mode against a 1.2 V reference from the board, and powers down between bursts of conversions. The input is sampled on the bottom plates of the six largest capacitor groups (d10 to d5) while the top plates are clamped to VCM. Pseudo-random dither from a 16-bit LFSR sets the tracking level of the P-side LSB capacitors at each sample, and a background estimator learns the weights of d10 to d7 from histograms of the raw codes sorted by the top dither bit. The corrected output DOUT is given in quarter LSB. `doc/datasheet.rst` is the reference for an integrator.
 
 ```
                           input bus
@@ -10,80 +10,105 @@ ANIDI is a 10-bit fully differential SAR ADC hard macro on SKY130 1.8 V devices.
                                [top_switch]: top_p, top_n to vcm; lsb_p, lsb_n to VREF    [comparator]--[output_latch]--> decision
                                        5 x [ref_driver] --> b4..b0 N ---+   lsb_n         |                                   |
                                                                         [cdac N]--top_n--+                                   v
- VINN --[bootstrap_switch]---+---- 6 x [sampling_driver] --> b10..b5 N --+                          sar_sequencer, lfsr16 (SystemVerilog)
-                          input bus
+ VINN --[bootstrap_switch]---+---- 6 x [sampling_driver] --> b10..b5 N --+                anidi_logic: sar_sequencer, lfsr16,
+                          input bus                                                       weight_estimator, output_adder --> DOUT
  VREF --+-- [vref_decap]   +-- [vcm_divider] --> vcm             VDDA -- [vdda_decap]
 
  [sampling_phases]: one break-before-make sequence for all twelve sampling drivers, from the sample signal
 ```
 
-The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The sequencer and LFSR in `rtl/` run inside ngspice through d_cosim and Verilator. The conversion part of the Python model (`anidi/model.py`) is built. The estimator, the corrected output DOUT, the rest of the model and the datasheet are not built yet, and `signoff/pending` lists them with every other open item.
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file, wired by `spice/anidi_core.sp`. The capacitor array is drawn by `layout/cdac.py` (a gdstk script), and every converter bench simulates its extracted netlist. The logic in `rtl/` is SystemVerilog: the sequencer and LFSR also run inside ngspice through d_cosim and Verilator, and the logic top `anidi_logic` goes through the stock OpenROAD flow (`flow/`). The Python model (`anidi/model.py`) and the bit-exact reference of the estimator and output adder (`anidi/estimator.py`) are described in `doc/calibration.rst`.
 
 ## Results
 
-The figures below come from `signoff run` as `.ci/run` ran it on a clean clone of commit 63a42fc on 2026-12-20. Every converter row is a transistor-level simulation in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (marked *extracted array*). The comparator rows simulate the comparator's schematic alone. The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+The figures below come from `signoff run` as `.ci/run` ran it on a clean clone of commit e790086 on 2026-12-20. That run failed the sine burst only because the sine deck did not save the top-plate nodes that the conversion reader now measures, so its figure comes from `signoff sim signoff/anidi.toml sine --corner tt` at the same commit with those nodes saved. Converter rows are transistor-level simulations in which the capacitor array is the extracted netlist of its drawn layout and every other cell is its schematic (*transistors, extracted array*). The comparator rows simulate the comparator's schematic alone. Model rows come from the model bench at each corner's block parameters, with 100 mismatch seeds of 2^18 conversions. Logic rows run the RTL, and flow rows time the routed logic top at the slow and fast Liberty corners with a 5% derate. The margin is taken at the worst corner or sample, and a negative margin is a miss.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| dc_linearity: worst code error at 8 DC inputs, endpoint fit, before calibration | at most 1.5 LSB | 0.53 | 0.93 | 0.72 | extracted array |
-| dc_linearity_mismatch: the same in 5 fixed-seed mismatch samples at tt | at most 1.5 LSB | 0.42 to 0.79 | | | extracted array |
-| sine_burst: SNDR of a 32-conversion sine burst, -1 dBFS, 406.25 kHz | at least 56 dB | 60.2 | | | extracted array |
-| wakeup: first code after 100 us of power-down against the next four | at most 1 LSB | 0.29 | 0.55 | 0.27 | extracted array |
-| comparator_noise: input-referred noise, a .noise estimate | at most 0.5 mV | 0.16 | 0.11 | 0.24 | schematic |
-| power: VDDA and VREF at 1 MS/s, logic excluded | at most 150 uW | 11.6 | | | extracted array |
-| powerdown_current: VDDA and VREF in power-down | at most 2 uA | | | 0.39 | extracted array |
-| array_linearity: the drawn array alone, 8 codes against the endpoint line | at most 1.5 LSB | 0.40 | 0.48 | 0.28 | extracted array |
-| DRC (KLayout and Magic) and LVS (Netgen) of the drawn array | clean, matched | clean, matched | | | layout |
+<!-- generated by python doc/electrical.py --markdown from the run folders of the clean-clone run of .ci/run at commit e790086 (the sine burst from signoff sim at that commit, with the sine deck's saved nodes mended) -->
+| Row | Limit | tt | ss_cold | ff_hot | Margin | Source |
+|---|---|---|---|---|---|---|
+| dc_linearity | at most 1.5 LSB | 0.532 | 0.932 | 0.716 | 0.568 | transistors, extracted array |
+| dc_linearity_mismatch | at most 1.5 LSB | 0.417 to 0.788 |  |  | 0.712 | transistors, extracted array |
+| sine_burst | at least 56 dB | 60.2 |  |  | 4.15 | transistors, extracted array |
+| wakeup | at most 1 LSB | 0.287 | 0.554 | 0.265 | 0.446 | transistors, extracted array |
+| comparator_noise | at most 0.5 mV | 0.163 | 0.105 | 0.245 | 0.255 | schematic |
+| power | at most 150 uW | 11.6 |  |  | 138.4 | transistors, extracted array |
+| powerdown_current | at most 2 uA |  |  | 0.393 | 1.61 | transistors, extracted array |
+| model_sndr | at least 56 dB | 58.9 | 59.2 | 58.4 | 2.39 | model |
+| model_agreement | at most 1 LSB | 1.34 | 1.29 | 0.988 | -0.342 | model and extracted array |
+| model_sfdr (stretch) | at least 70 dB | 71.1 | 71.6 | 71.1 | 1.1 | model |
+| model_convergence (stretch) | at most 65536 | 262144 | 262144 | 262144 | -196608 | model |
+| logic_bench | at most 0 | 0 |  |  | 0 | RTL |
+| logic_reset | at most 0 | 0 |  |  | 0 | RTL |
+| flow_setup_slow | at least 0 ns | 8.53 |  |  | 8.53 | routed logic |
+| flow_hold_slow | at least 0 ns | 0.608 |  |  | 0.608 | routed logic |
+| flow_setup_fast | at least 0 ns | 11.2 |  |  | 11.2 | routed logic |
+| flow_hold_fast | at least 0 ns | 0.159 |  |  | 0.159 | routed logic |
+| flow_route | at most 0 | 0 |  |  | 0 | routed logic |
+| lsb_array_coverage | at least 31 LSB | 31.6 | 31.6 | 31.4 | 0.441 | extracted array |
+| input_range | at least 2.4 Vpp | 2.48 | 2.48 | 2.48 | 0.0809 | transistors, extracted array |
+| overrange_low | at most 0 | 0 | 0 | 0 | 0 | transistors, extracted array |
+| overrange_high | at least 1023 | 1023 | 1023 | 1023 | 0 | transistors, extracted array |
+| dither_reach | at most 1 LSB | 0.0251 | 0.0666 | 0.704 | 0.296 | transistors, extracted array |
+| node_floor_dc | at least -0.1 V | 0.00846 | -0.0167 | 0.0175 | 0.0833 | transistors, extracted array |
+| node_ceiling_dc | at least -0.1 V | 0.244 | 0.253 | 0.258 | 0.344 | transistors, extracted array |
+| node_floor_wakeup | at least -0.1 V | 0.0677 | 0.0558 | 0.0813 | 0.156 | transistors, extracted array |
+| node_ceiling_wakeup | at least -0.1 V | 0.244 | 0.273 | 0.259 | 0.344 | transistors, extracted array |
+| comparator_offset | at most 24 mV | -21.2 to 17.0 |  |  | 2.75 | schematic |
+| dc_weight_move | at most 0.25 LSB | 0 |  |  | 0.25 | RTL |
+| multiplexed_dc_weight_move | at most 0.25 LSB | 0.0312 |  |  | 0.219 | RTL |
+| calibration_loss | at most 0.5 dB | 0.14 | 0.0873 | 0.125 | 0.36 | model |
 
-The project's own rows, from the same run:
+Two rows are not met. model_agreement stands in `signoff/pending`, and model_convergence is a stretch row:
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| input_range: differential input that the codes cover | at least 2.4 Vpp | 2.481 | 2.482 | 2.481 | extracted array |
-| overrange_low and overrange_high: raw codes at -105% and +105% | 0 and 1023 | 0, 1023 | 0, 1023 | 0, 1023 | extracted array |
-| dither_reach: raw-code shift of one input at dithers 3.5 LSB apart, against the dither | at most 1 LSB | 0.03 | 0.07 | 0.70 | extracted array |
-| lsb_array_coverage: d4 to d0 against d5 at 32 LSB | at least 31 LSB | 31.55 | 31.63 | 31.44 | extracted array |
-| node_floor_dc and node_ceiling_dc: lowest of top_p, top_n, lsb_p, lsb_n, and VDDA less the highest, in the dc frames | at least -0.1 V each | 0.008, 0.244 | -0.017, 0.253 | 0.018, 0.258 | extracted array |
-| node_floor_wakeup and node_ceiling_wakeup: the same through power-down and wake-up | at least -0.1 V each | 0.068, 0.244 | 0.056, 0.273 | 0.081, 0.259 | extracted array |
-| comparator_offset: mean plus and minus 3 sigma over 5 fixed-seed samples at tt | within 24 mV (10 LSB) | -21.2 to 17.0 | | | schematic |
+- model_agreement misses at tt (1.34 LSB) and ss_cold (1.29 LSB) after three recorded attempts. Each miss is one code whose last decisions lie within 0.5 mV of the comparator's trip, at a d2 step that is 1.33 LSB wide in the extracted array (see *Design notes*).
+- model_convergence gates nothing and is unmet, as expected. d10 closes its first window only after about 4 x 10^5 conversions of a -1 dBFS sine.
 
-The DC inputs run from -1.195 V to +1.195 V differential. The codes cover 2.48 Vpp, because only d10 to d5 (992 of 1023 LSB) take the input while the LSB sub-array tracks at VREF, and a zero input lands on code 508 plus half the dither.
+With the comparator noise at its 0.5 mV limit the model gives 57.7 dB at tt, 57.9 dB at ss_cold and 57.4 dB at ff_hot at the 95th percentile (`signoff sim` of each corner at commit e790086), bench `model_noise_limit`.
+
+The DC inputs run from -1.195 V to +1.195 V differential. The codes cover 2.48 Vpp, because only d10 to d5 (992 of 1023 LSB) take the input while the LSB sub-array tracks at VREF, and a zero input lands on raw code 508 plus half the dither. DOUT rescales that to 0 to 1023 over +-1.2 V.
 
 ## Using it
 
-The commands below need the tools listed under *Tools* on the PATH and `PDK_ROOT` pointing at the kits.
+The commands below need the tools listed under *Tools* on the PATH, `PDK_ROOT` pointing at the kits and `FLOW_HOME` at OpenROAD-flow-scripts.
 
 | Command | What it does |
 |---|---|
-| `make dc` | builds the logic library and the array, converts the eight DC inputs, the dither pair and the overrange inputs at tt, then prints the codes |
+| `make all` | sets up the project: the Python packages in `build/venv`, the d_cosim library of the logic, the drawn array in `build/gds/cdac.gds` and the device tables |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
-| `.ci/run` | what CI runs: installs the Python packages in `build/venv`, prints `signoff/pending` and calls `make check` |
-| `make layout` | draws the array into `build/gds/cdac.gds`; `make layout-png` redraws `doc/cdac_layout.png` from it |
-| `make tables` | gm/ID, on-resistance and inverter-delay tables of the 1.8 V devices in `build/tables/` |
+| `.ci/run` | what CI runs: checks the tools, prints `signoff/pending` and calls `make check` |
+| `make dc` | converts the eight DC inputs, the dither pair and the overrange inputs at tt, then prints the codes and the model's |
+| `make flow` | the logic top through the stock flow, with its slack and routing figures |
+| `make layout-png` | redraws `doc/cdac_layout.png` from the drawn array |
+| `python doc/plots.py build/signoff/anidi/spec` | redraws the datasheet plots from the run folders of a `signoff run` |
 | `make crossed` | every block bench at the crossed corners (sf, fs, slow and cold with low passives, fast and hot at 1.71 V), outside the sign-off |
-| `signoff sim signoff/anidi.toml BENCH --corner tt --samples 0` | one bench at one corner while designing (also `block_comparator`, `comparator_offset`, `block_bootstrap`, `block_top_switch`, `block_vcm_noise`, `block_sampling_driver`, `block_ref_driver`) |
+| `signoff sim signoff/anidi.toml BENCH --corner tt --samples 0` | one bench at one corner while designing (also the block benches `block_comparator`, `comparator_offset`, `block_bootstrap`, `block_top_switch`, `block_vcm_noise`, `block_sampling_driver`, `block_ref_driver`, and `model_noise_limit`) |
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, GNU make, g++, Python 3.11 with numpy, scipy, pytest and gdstk (installed from PyPI into `build/venv` by the Makefile), the sky130A kit, and `signoff`, the sign-off command. It runs the benches at every corner, checks the drawn array with DRC and LVS, extracts it, and judges each figure against the locked limits in `signoff/anidi.limits.toml` and `signoff/cdac.limits.toml`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts with Yosys and OpenROAD, GNU make, g++, Python 3.11 with numpy, scipy, pytest, gdstk and matplotlib (installed from PyPI into `build/venv` by the Makefile), the sky130A kit with sky130_fd_sc_hd, and `signoff`, the sign-off command. signoff runs the benches at every corner, checks the drawn array with DRC and LVS, extracts it, and judges each figure against the locked limits in `signoff/anidi.limits.toml` and `signoff/cdac.limits.toml`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Simulation cost
 
-The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step.
+The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step. The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
 
-The clean-clone run of `.ci/run` at commit 63a42fc on 2026-12-20 took 41 min 23 s of wall time and 187 CPU-minutes on 8 cores: about 1 min to build and test, 26 min for the rows of `signoff/anidi.toml`, 15 min for its planted faults, and 10 s for `signoff/cdac.toml`. That meets the aim of 45 minutes of wall time but not the aim of 170 CPU-minutes, so a 2-core machine would need about 94 min. signoff starts the runs in the order of the rows, so the eight dc runs go first, and the sine burst and the three wakeup runs follow them. The times below are the wall times of single-threaded runs in that run, read from its run folders.
+The clean-clone run of `.ci/run` at commit e790086 on 2026-12-20 took 53 min 28 s of wall time and 175 CPU-minutes on 8 cores: about 1 min to build and test, 20 min for the rows of `signoff/anidi.toml`, 32 min for its planted faults, and 10 s for `signoff/cdac.toml`. That meets 200 CPU-minutes but not 50 minutes of wall time. signoff gives each of the five planted faults one core (8 cores over five faults), so the three corners of the wakeup fault run one after another, and they set the length of the fault stage. The times below are the wall times of the runs in that CI run, read from its run folders. Every ngspice run is single-threaded. The flow uses two threads and the logic bench runs two simulations at once.
 
-| Bench | Conversions | Runs | Minutes a run | CPU-minutes |
+| Bench | Work | Runs | Minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| dc | 13 | 3 corners and 5 mismatch samples | 7.2 to 7.8 | 59.6 |
-| sine | 33 | tt | 17.5 | 17.5 |
-| wakeup | 8, and 100 us of power-down | 3 corners | 17.0 to 17.6 | 51.8 |
-| wakeup, planted fault | 8, and 100 us of power-down | 3 corners | 14.7 to 15.0 | 44.6 |
-| powerdown | 3, and 30 us of power-down | ff_hot, and once more for the planted fault | 4.7 and 5.6 | 10.3 |
-| power | 5 | tt | 2.6 | 2.6 |
-| comparator_offset, comparator_noise | none | 5 samples, 3 corners | 0.3 | 1.7 |
+| dc | 13 conversions, the model at the same inputs, a comparator offset run | 3 corners and 5 mismatch samples | 5.2 to 5.4 | 42.4 |
+| sine | 33 conversions | tt | 13.4 | 13.4 |
+| wakeup | 8 conversions, and 100 us of power-down | 3 corners | 13.2 to 13.5 | 39.9 |
+| wakeup, planted fault | the same | 3 corners, one after another | 10 to 11.5 | 32.1 |
+| powerdown | 3 conversions, and 30 us of power-down | ff_hot, and once more for the planted fault | 4.1 and 3.6 | 7.7 |
+| power | 5 conversions | tt | 2.1 | 2.1 |
+| comparator_noise, comparator_offset | .noise, and a 15 us ramp | 3 corners, 5 samples | up to 0.4 | 2 |
+| model | comparator .noise and trip point, 100 seeds of 2^18 conversions | 3 corners, and 3 more for each of the two comparator faults | 1.1 to 2.3 | 15 |
+| logic, reset | Verilator bench of 1.6 million conversions, Icarus reset test | once, and once more for the LFSR fault | 1.0 | 3 |
+| flow | synthesis to routing of the logic top, timing at two corners | once | 12.6 | 21 |
 
-The first interlocked sampling drivers (40 transistors each, 3,571 circuit equations in all) gave way to a shared sequence (9 transistors a driver, 1,871 equations), and the first 3.9 us of the wakeup deck at tt then took 85.1 s of analysis against 202.8 s, both decks on one thread and run side by side on the same machine. On that machine the wakeup bench with the first drivers ran past its 30 minute limit with three other runs beside it, where it had taken 16 to 17 minutes in the clean-clone run of commit 65da9f3 (44 min 36 s and 184 CPU-minutes in all), so the machine ran at about half the speed of that day. The wakeup bench spends about two thirds of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 2 ns maximum step, and ngspice's KLU solver in place of Sparse (13% faster), each moved a code of the wakeup bench at ss_cold by one LSB and so the row by a quarter of a LSB, and neither is used.
+The wakeup bench spends about two thirds of its time in the 100 us of power-down, where the 1 ns maximum step sets about 100,000 timepoints. A 2 ns maximum step, and ngspice's KLU solver in place of Sparse (13% faster), each moved a code of the wakeup bench at ss_cold by one LSB and so the row by a quarter of a LSB, and neither is used. Of the flow's 21 CPU-minutes, 16 go to global and detailed routing, of which pin access takes about 7.
+
+The first interlocked sampling drivers (40 transistors each, 3,571 circuit equations in all) gave way to a shared sequence (9 transistors a driver, 1,871 equations), and the first 3.9 us of the wakeup deck at tt then took 85.1 s of analysis against 202.8 s, both decks on one thread and run side by side on the same machine.
 
 The reference and supply decoupling is damped inside the macro (`vref_decap`, `vdda_decap`), because the package's 1 nH and 0.5 Ohm against undamped decoupling rang at about 1.3 GHz and held ngspice's step near 44 ps. Measured on three conversions of the dc deck at tt on the first converter, before the front end changed:
 
@@ -100,9 +125,10 @@ Every code of the dc bench at tt stayed within 0.01 LSB of the undamped run.
 |---|---|
 | `spice/` | leaf cells and the analog core |
 | `layout/` | the script that draws the capacitor array |
-| `rtl/` | sequencer, LFSR and the d_cosim wrapper |
-| `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, and the crossed-corner configuration |
-| `anidi/` | Python: device tables, array weights and code reconstruction, linearity, SNDR, SFDR and INL measurement, the sine weight fit, bench post-processing, the conversion part of the model |
-| `tests/` | pytest cases and the sequencer testbench; `tests/faults/` holds planted faults |
-| `doc/` | design review, design notes, calibration rules, the drawn array |
+| `rtl/` | sequencer, LFSR, estimator, output adder, the logic top and its generated default weights, and the d_cosim wrapper |
+| `flow/` | the stock-flow script, its configuration and constraints |
+| `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, the model's comparator deck in `model/`, and the crossed-corner configuration |
+| `anidi/` | Python: device tables, array weights and code reconstruction, the model, the estimator reference, linearity, SNDR, SFDR and INL measurement, the sine weight fit, bench post-processing, and the model, logic and reset benches |
+| `tests/` | pytest cases, the sequencer, logic and reset testbenches; `tests/faults/` holds planted faults |
+| `doc/` | datasheet, design review, design notes, calibration and model, plots and the drawn array |
 | `signoff/` | configurations, locked limits and the pending list |
