@@ -105,14 +105,14 @@ Every row of the specification and of the project is listed at the three corners
 
 .. include:: electrical.rst
 
-The figures come from the clean-clone run of ``.ci/run`` at commit e790086 on 2026-12-20. The sine burst of that run failed to read the top-plate nodes, which its deck did not save, so its figure comes from ``signoff sim`` of the sine bench at the same commit with those nodes saved.
+The figures come from the clean-clone run of ``.ci/run`` at commit 86224fb on 2026-12-20.
 
 Unmet rows
 ~~~~~~~~~~
 
 model_agreement is missed at tt (1.34 LSB) and ss_cold (1.29 LSB) and met at ff_hot (0.99 LSB), after three recorded attempts. Each miss is one code whose last decisions lie within 0.5 mV of the comparator's trip, at a d2 step, which is 1.33 LSB wide in the extracted array. The model has no comparator kickback and no voltage dependence of the top-plate parasitics. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after about 4 x 10^5 conversions of a -1 dBFS sine.
 
-With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 57.7 dB at tt, 57.9 dB at ss_cold and 57.4 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit e790086).
+With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 57.7 dB at tt, 57.9 dB at ss_cold and 57.4 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit e790086, whose model is that of 86224fb).
 
 Plots
 -----

@@ -7,7 +7,7 @@ Comparator
 ----------
 
 Operating point at ss_cold
-   The PMOS input pair stays in saturation at ss_cold (1.71 V, -40 C) with the 0.6 V common mode: |Vgs| is 0.98 to 1.01 V against a threshold of 0.91 to 0.95 V, Vdsat is about 0.1 V and Vds is 0.7 to 1.3 V through integration. The tail cannot be saturated there, since that would need an input |Vgs| below the threshold, so it works as a switch in its linear region (Vds 0.10 to 0.13 V against a Vdsat of 0.56 V). The input current per side then spreads from 13.6 uA at ss_cold to 74 uA at ff_hot, and the delay and noise rows carry that spread.
+   The PMOS input pair stays in saturation at ss_cold (1.71 V, -40 C) with the 0.6 V common mode: ``|Vgs|`` is 0.98 to 1.01 V against a threshold of 0.91 to 0.95 V, Vdsat is about 0.1 V and Vds is 0.7 to 1.3 V through integration. The tail cannot be saturated there, since that would need an input ``|Vgs|`` below the threshold, so it works as a switch in its linear region (Vds 0.10 to 0.13 V against a Vdsat of 0.56 V). The input current per side then spreads from 13.6 uA at ss_cold to 74 uA at ff_hot, and the delay and noise rows carry that spread.
 
 Delay at ss_cold
    A 0.42 um tail made the ss_cold decision take 13 ns. The tail is 1.5 / 0.18 um now, which gives 6.0 ns and raises the ff_hot noise from 0.289 to 0.309 mV.
@@ -137,6 +137,9 @@ Undamped package
 
 Maximum step and solver in the wakeup bench
    About two thirds of a wakeup run is the 100 us of power-down, where nothing moves and the 1 ns maximum step alone sets about 100,000 timepoints. Copies of the wakeup runs of the clean-clone run at commit 63a42fc were repeated with a 2 ns maximum step and, separately, with ngspice's KLU solver (13% less analysis time on the first 3.9 us at tt). At tt every code matched. At ss_cold the second code after release moved by one LSB in both, and with KLU two codes moved at ff_hot, which moves the wakeup row by a quarter of a LSB at that corner. The codes sit that close to a decision because the wake-up error is the quantization of one code (see below), so neither change is used.
+
+Planted faults on one core each
+   The clean-clone run at commit 86224fb took 49 min 13 s of wall time, of which 27 min went to the planted faults and 20 min to the rows. signoff shares the cores out evenly among the faults, so with five faults each runs on one core, and the wakeup fault's three corners (about 9 min each) ran one after another while the other faults were done within 5 min. That run meets 50 minutes but not the 45 minutes set before the model, logic and flow came in, and no change was made for it (ci_cpu_budget in ``signoff/pending``).
 
 Wake-up against its 0.5 LSB aim
 -------------------------------
