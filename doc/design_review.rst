@@ -23,7 +23,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Sampling at code 480 put a zero input off centre, clipped one end inside full scale, and DOUT wrapped.
      - Serious
      - Sampling at code 512 (d10 and d5). DOUT saturation comes with the output adder.
-     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation at 0 and 1023 LSB is a pytest case of the output adder's reference (``tests/test_calibration.py``) and a case of the logic bench, whose DOUT must equal the reference's at every conversion (row ``logic_bench``).
+     - dc bench prints both end codes and the raw codes at 105% of full scale at each end (0 and 1023 at tt). DOUT saturation at 0 and 1023 LSB is a pytest case of the output adder's reference (``tests/test_calibration.py``) and a case of the logic bench, whose DOUT must equal the reference's at every conversion (row ``logic_bench``). Met.
    * - R3
      - A set-and-test trial recovers errors of one sign only, so an unsettled trial was fatal.
      - Serious
@@ -33,22 +33,22 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - DC inputs near a transition corrupt the histogram estimator.
      - Serious
      - Flatness bins, saturating counters, clamped and leaky updates, three-bit dither. See *Calibration and model*.
-     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met). The logic bench runs DC and multiplexed DC cases on the RTL, started from weights learned on a sine, and rows ``dc_weight_move`` and ``multiplexed_dc_weight_move`` hold the largest move within 0.25 LSB.
+     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met). The logic bench runs DC and multiplexed DC cases on the RTL, started from weights learned on a sine, and rows ``dc_weight_move`` and ``multiplexed_dc_weight_move`` hold the largest move within 0.25 LSB. Met (0 and 0.031 LSB).
    * - R5
      - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
      - Serious
      - DOUT with two fractional bits, leaky updates, the model prints SNDR before and after calibration.
-     - The model bench prints the uncalibrated SNDR beside the calibrated one at every corner, and the project's row ``calibration_loss`` holds the largest drop of any seed within 0.5 dB. Bench ``model_noise_limit`` runs the model with 0.5 mV of comparator noise (57.6 dB at tt, README). Windows close at N1 = 2^8 because 2^6 lost up to 0.42 dB (*Calibration and model*).
+     - The model bench prints the uncalibrated SNDR beside the calibrated one at every corner, and the project's row ``calibration_loss`` holds the largest drop of any seed within 0.5 dB. Bench ``model_noise_limit`` runs the model with 0.5 mV of comparator noise (57.7, 57.9 and 57.4 dB at tt, ss_cold and ff_hot, README). Windows close at N1 = 2^8 because 2^6 lost up to 0.61 dB (*Calibration and model*). Met (largest loss 0.14 dB).
    * - R6
      - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
      - Serious
      - Power-down clamps the top plates to VCM and the LSB nodes to VREF, and drives every bottom plate to its trial bit, so no plate floats.
-     - Rows ``node_floor_wakeup`` and ``node_ceiling_wakeup`` at every corner.
+     - Rows ``node_floor_wakeup`` and ``node_ceiling_wakeup`` at every corner. Met (lowest 0.056 V, at ss_cold).
    * - R7
      - Power-down at a frame boundary with a clock that stops never entered power-down.
      - Serious
      - PD acts at once and drops the frame. Release is synchronised and starts a full frame.
-     - wakeup bench (PD mid-frame, clock stopped two periods later, input stepped from -90% to +90%). Met at every corner on the schematic.
+     - wakeup bench (PD mid-frame, clock stopped two periods later, input stepped from -90% to +90%). Met at every corner with the extracted array (0.27 to 0.55 LSB).
    * - R8
      - The model had no front-end gain, so model agreement was out of reach.
      - Serious
@@ -58,7 +58,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The CPU budget left out mismatch samples and fault reruns.
      - Serious
      - One conversion was measured first, and benches hold the fewest conversions that their figures need.
-     - README records the CPU time of one conversion and the wall time of CI.
+     - The README's CPU table names each bench with its conversions and minutes. The clean-clone run at commit 86224fb took 49 min 13 s and 170 CPU-minutes, within 50 minutes and 200 CPU-minutes. The 45 minutes set for the converter alone is missed and listed (ci_cpu_budget).
    * - R10
      - The convergence stretch row cannot be met for d10 with a -1 dBFS sine.
      - Minor
@@ -68,17 +68,17 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - C_p reaches 3.6% of the array at ff_hot, so the claimed 2.33 Vpp range failed there.
      - Minor
      - C_p budget of 4% at every corner, and the datasheet gives the measured range.
-     - dc bench prints ``front_end_gain`` and ``range_vpp`` at every corner. See S4 for the range itself.
+     - dc bench prints ``front_end_gain`` and ``range_vpp`` at every corner (2.48 Vpp at each). See S4 for the range itself.
    * - R12
      - A wakeup bench with one DC level cannot see a switch that fails after release.
      - Minor
      - Input stepped during power-down, as in R7.
-     - wakeup bench. Met at every corner on the schematic.
+     - wakeup bench. Met at every corner with the extracted array.
    * - R13
      - The PMOS-input StrongARM has only 1.11 V between VDDA and the common mode at ss_cold.
      - Minor
      - Operating point run before sizing. The input pair stays saturated. The tail runs as a linear-region switch. See *Design notes*.
-     - block_comparator bench at ss_cold, and the comparator_noise and delay figures at every corner.
+     - block_comparator bench at ss_cold, and the comparator_noise and delay figures at every corner. Met (noise 0.105 to 0.245 mV).
    * - R14
      - A model sine that is not coherent with many phases leaves most bins empty.
      - Minor
@@ -88,27 +88,27 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - ``numpy.percentile(sndr, 95)`` reads the high tail, so 94 seeds at 54 dB and 6 at 57 dB would pass the SNDR row.
      - Serious
      - The figure is the largest SNDR that 95 of 100 seeds reach (``anidi.measure.reached_by``).
-     - pytest with that unequal set in both orders. Row ``model_sndr`` uses it at every corner.
+     - pytest with that unequal set in both orders. Row ``model_sndr`` uses it at every corner. Met (58.4 dB at ff_hot, the lowest).
    * - S2
      - A steady input a quarter LSB above a transition passes the single flatness bin with Delta = 0 and erases a learned weight.
      - Serious
      - A second flatness bin of N0's class one NBW before the N0 bin. See *Calibration and model*.
-     - pytest cases on the estimator's reference, started from learned weights, under DC inputs near each transition (``tests/test_calibration.py``, met). The logic bench runs the same cases on the RTL (rows ``dc_weight_move`` and ``multiplexed_dc_weight_move``).
+     - pytest cases on the estimator's reference, started from learned weights, under DC inputs near each transition (``tests/test_calibration.py``, met). The logic bench runs the same cases on the RTL (rows ``dc_weight_move`` and ``multiplexed_dc_weight_move``). Met (0 and 0.031 LSB).
    * - S3
      - Parasitic capacitance on the LSB node lowers d4 to d0 below d5, which opens gaps that no weight closes.
      - Serious
      - The bridge is 2.05 x 2.05 um, so d4 to d0 weigh at least 31 LSB with up to 11.5 fF on the LSB node. The LSB node is budgeted at 8 fF.
-     - Row ``lsb_array_coverage`` (dc bench, from the extracted array that the run simulates) at every corner, 31.4 LSB or more.
+     - Row ``lsb_array_coverage`` (dc bench, from the extracted array that the run simulates) at every corner, 31.4 LSB or more. Met.
    * - S4
      - With top-plate sampling, C_p attenuates the array but not the input, so no C_p above zero covers 2.4 Vpp. The DC inputs stopped at 90%.
      - Serious
      - The input is sampled on the bottom plates of d10 to d5, so C_p scales the input and the array alike. Reviewed again as B1 to B4.
-     - Row ``input_range`` (dc bench) at every corner. The DC inputs now run from -1.195 V to +1.195 V.
+     - Row ``input_range`` (dc bench) at every corner. The DC inputs now run from -1.195 V to +1.195 V. Met.
    * - D1
      - Moving the array to its sampling state on the edge that closes the switches and the LSB reset drove lsb_n to -0.28 V and pulled the top plate below a low input.
      - Serious
      - With bottom-plate sampling the top switches and LSB clamps close on edge 0, and the plates move on edge 1, so tracking lasts 125 ns.
-     - The node rows of B1.
+     - The node rows of B1. Met.
    * - D2
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
@@ -118,7 +118,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor
      - In reset and in power-down the top switches and LSB clamps are closed and the input switches open, so every plate is driven.
-     - The sequencer testbench checks the switches in reset and in power-down. The node rows of B1 start after the first frame has begun.
+     - The sequencer testbench checks the switches in reset and in power-down (pytest, met). The node rows of B1 start after the first frame has begun.
    * - D4
      - Twelve sampling drivers, each with its own break-before-make interlock, took the converter to about 620 transistors and 3,571 circuit equations, and a wakeup run past its 30 minute limit on a loaded machine.
      - Major
@@ -128,19 +128,19 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - With d4 and d3 on the input and the LSB node held at VCM, an input at +full scale with 3.5 LSB of dither drops lsb_p to -0.56 V at the start code, and the off reset switch conducts.
      - Serious
      - Only d10 to d5 take the input (992 of 1023 LSB). The LSB bottom plates track at VREF (the P-side d2 to d0 at their dither level), and both LSB nodes are held at VREF.
-     - Rows ``node_floor_dc``, ``node_ceiling_dc``, ``node_floor_wakeup`` and ``node_ceiling_wakeup`` (extremes of top_p, top_n, lsb_p and lsb_n in the dc and wakeup benches) at every corner.
+     - Rows ``node_floor_dc``, ``node_ceiling_dc``, ``node_floor_wakeup`` and ``node_ceiling_wakeup`` (extremes of top_p, top_n, lsb_p and lsb_n in the dc and wakeup benches) at every corner. Met (lowest -0.017 V, at ss_cold).
    * - B2
      - The sampling drivers drive the trial register when they leave the input bus. Loaded with the start code only at edge 4, they drove the previous code for 61 ns, and a floating top plate went to -0.59 V.
      - Serious
      - The trial register holds the start code's MSB part from edge 1.
-     - The sequencer testbench fails on any trial code other than the start code while the input is tracked. The dc bench steps from -105% to +105% between two frames, and the wakeup bench steps the input during power-down, both under the node rows of B1.
+     - The sequencer testbench fails on any trial code other than the start code while the input is tracked. The dc bench steps from -105% to +105% between two frames, and the wakeup bench steps the input during power-down, both under the node rows of B1. Met.
    * - B3
      - With the transfer starting at code D/2, +105% gave a raw code of 1023 - D/2, so the top end clipped at a dither-dependent level.
      - Minor
      - The LSB tracking levels centre the transfer, with 12 LSB spare at the bottom and 15.5 or more at the top. DOUT saturation comes with the output adder.
-     - Rows ``overrange_low`` and ``overrange_high`` (raw codes 0 and 1023 at -105% and +105%) at every corner. DOUT saturates at 0 and 1023 LSB in the output adder's reference (``tests/test_calibration.py``, met).
+     - Rows ``overrange_low`` and ``overrange_high`` (raw codes 0 and 1023 at -105% and +105%) at every corner. DOUT saturates at 0 and 1023 LSB in the output adder's reference (``tests/test_calibration.py``) and in the logic bench. Met.
    * - B4
      - With no room below the transfer, a comparator offset beyond -5 mV clipped the -1.195 V input.
      - Minor
      - The 12 LSB of B3 and a comparator offset budget of 10 LSB at 3 sigma.
-     - Row ``comparator_offset`` (3 sigma of five fixed-seed samples, block bench) and ``dc_linearity_mismatch``, whose post-processing prints the raw codes at both end inputs.
+     - Row ``comparator_offset`` (3 sigma of five fixed-seed samples, block bench) and ``dc_linearity_mismatch``, whose post-processing prints the raw codes at both end inputs. Met (mean less and plus 3 sigma -21.2 to 17.0 mV, and 0.79 LSB).
