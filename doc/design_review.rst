@@ -58,7 +58,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The CPU budget left out mismatch samples and fault reruns.
      - Serious
      - One conversion was measured first, and benches hold the fewest conversions that their figures need.
-     - The README's CPU table names each bench with its conversions and minutes. The clean-clone run at commit 86224fb took 49 min 13 s and 170 CPU-minutes, within 50 minutes and 200 CPU-minutes. The 45 minutes set for the converter alone is missed and listed (ci_cpu_budget).
+     - The README's CPU table names each bench with its conversions and minutes. The clean-clone run at commit 86224fb took 49 min 13 s and 170 CPU-minutes, and a run of 5a80a33 took 52 min 59 s and 166 CPU-minutes. The CPU budget is met, and the wall time is over 50 minutes in one run of two, so it stays listed (ci_cpu_budget).
    * - R10
      - The convergence stretch row cannot be met for d10 with a -1 dBFS sine.
      - Minor

@@ -91,7 +91,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step. The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
 
-The clean-clone run of `.ci/run` at commit 86224fb on 2026-12-20 took 49 min 13 s of wall time and 170 CPU-minutes on 8 cores: about 1 min to build and test, 20 min for the rows of `signoff/anidi.toml`, 27 min for its planted faults, and 10 s for `signoff/cdac.toml`. That meets 50 minutes and 200 CPU-minutes, but not 45 minutes. An earlier clean-clone run of commit e790086, with other simulations on the machine, took 53 min 28 s and 175 CPU-minutes. signoff gives each of the five planted faults one core (8 cores over five faults), so the three corners of the wakeup fault run one after another, and they set the length of the fault stage. The times below are the wall times of the runs of the 86224fb run, read from its run folders, and include some waiting where a run queued behind others. Every ngspice run is single-threaded. The flow uses two threads and the logic bench runs two simulations at once.
+The clean-clone run of `.ci/run` at commit 86224fb on 2026-12-20 took 49 min 13 s of wall time and 170 CPU-minutes on 8 cores: about 1 min to build and test, 20 min for the rows of `signoff/anidi.toml`, 27 min for its planted faults, and 10 s for `signoff/cdac.toml`. That run meets 50 minutes and 200 CPU-minutes, but not 45 minutes. A later clean-clone run of commit 5a80a33, whose change from 86224fb is in documents alone, took 52 min 59 s and 166 CPU-minutes with equal figures, and an earlier run of commit e790086, with other simulations on the machine, took 53 min 28 s and 175 CPU-minutes, so 50 minutes is not met reliably. signoff gives each of the five planted faults one core (8 cores over five faults), so the three corners of the wakeup fault run one after another, and they set the length of the fault stage. The times below are the wall times of the runs of the 86224fb run, read from its run folders, and include some waiting where a run queued behind others. Every ngspice run is single-threaded. The flow uses two threads and the logic bench runs two simulations at once.
 
 | Bench | Work | Runs | Minutes a run | CPU-minutes |
 |---|---|---|---|---|
