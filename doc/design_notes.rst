@@ -138,6 +138,12 @@ Undamped package
 Maximum step and solver in the wakeup bench
    About two thirds of a wakeup run is the 100 us of power-down, where nothing moves and the 1 ns maximum step alone sets about 100,000 timepoints. Copies of the wakeup runs of the clean-clone run at commit 63a42fc were repeated with a 2 ns maximum step and, separately, with ngspice's KLU solver (13% less analysis time on the first 3.9 us at tt). At tt every code matched. At ss_cold the second code after release moved by one LSB in both, and with KLU two codes moved at ff_hot, which moves the wakeup row by a quarter of a LSB at that corner. The codes sit that close to a decision because the wake-up error is the quantization of one code (see below), so neither change is used.
 
+Sine deck without the top plates
+   The conversion reader was extended to read the top-plate difference before each comparison, and the sine deck, unlike the dc and wakeup decks, did not save top_p and top_n. The sine burst of the clean-clone run at commit e790086 therefore gave no value. The sine deck saves both nodes now, and its figure (60.15 dB) is unchanged.
+
+Vectors of unequal length in one write
+   The first reader wrote the eleven comparisons of each frame with ``wr_singlescale`` set beside the one-per-frame columns, and ngspice stopped with "Option 'singlescale' not possible". The comparisons go to their own plot and file now (``comparisons.txt``).
+
 Planted faults on one core each
    The clean-clone run at commit 86224fb took 49 min 13 s of wall time, of which 27 min went to the planted faults and 20 min to the rows. signoff shares the cores out evenly among the faults, so with five faults each runs on one core, and the wakeup fault's three corners (about 9 min each) ran one after another while the other faults were done within 5 min. A run of commit 5a80a33, whose change is in documents alone, took 52 min 59 s with 33 min of faults and equal figures, so the wall time meets neither 50 minutes reliably nor the 45 minutes set before the model, logic and flow came in. No change was made for it (ci_cpu_budget in ``signoff/pending``).
 
