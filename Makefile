@@ -7,6 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/anidi_cosim.v rtl/sar_sequencer.sv rtl/lfsr16.sv
 CORNER ?= tt
 
+# Twice the cores, so that the sine run, the longest, starts at once rather than behind the eight dc
+# runs, and each planted fault gets more than one core for its corners.
+JOBS ?= $(shell echo $$((2 * $$(nproc))))
+
 .PHONY: all venv cosim layout layout-png tables test check signoff dc crossed flow clean
 
 all: venv cosim layout tables
@@ -44,7 +48,7 @@ test: venv cosim
 check: all test signoff
 
 signoff: venv cosim layout
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || exit 1; done
 
 dc: venv cosim layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner $(CORNER) --samples 0

@@ -77,10 +77,17 @@ def columns(path, names):
     return [table[:, header.index(name)] for name in names]
 
 
-def simulate(folder, name, deck, header, netlist, value):
-    """Run a block deck on a corner's header and cells in the run folder, and return one printed value."""
-    body = Path(deck).read_text().split("\n", 1)[1]
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+def run_block(folder, name, deck, header, netlist):
+    """Run a block deck on a corner's header and cells in the run folder, with $ROOT standing for the
+    project, and return what ngspice printed."""
+    root = Path(__file__).resolve().parent.parent
+    body = Path(deck).read_text().split("\n", 1)[1].replace("$ROOT", str(root))
+
+    # keep the settings that the run itself was simulated with
+    init = Path(folder) / ".spiceinit"
+    settings = init.read_text() if init.is_file() else ""
+    if "num_threads=1" not in settings:
+        init.write_text(settings + "set num_threads=1\n")
     path = Path(folder) / f"{name}.sp"
     path.write_text(f"{name}, block run\n.include {header}\n.include {netlist}\n{body}")
     log = Path(folder) / f"{name}.log"
@@ -89,10 +96,29 @@ def simulate(folder, name, deck, header, netlist, value):
     printed = log.read_text()
     if result.returncode != 0 or re.search(r"^\s*error", printed, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"{name}: ngspice failed, see {log}")
+    return printed
+
+
+def simulate(folder, name, deck, header, netlist, value):
+    """Run a block deck and return the one value that it prints."""
+    printed = run_block(folder, name, deck, header, netlist)
     found = re.findall(rf"^{value}\s*=\s*([-+0-9.eE]+)\s*$", printed, re.MULTILINE)
     if len(found) != 1:
-        raise BenchError(f"{name}: {log} holds {len(found)} values of {value}, one expected")
+        raise BenchError(f"{name}: {name}.log holds {len(found)} values of {value}, one expected")
     return float(found[0])
+
+
+def block_values(folder, name, deck, header, netlist, prefix):
+    """Run a block deck and return every value that it prints as 'prefix_name = value', by name."""
+    printed = run_block(folder, name, deck, header, netlist)
+    values = {}
+    for key, value in re.findall(rf"^{prefix}_(\w+)\s*=\s*([-+0-9.eE]+)\s*$", printed, re.MULTILINE):
+        if key in values:
+            raise BenchError(f"{name}: {name}.log prints {prefix}_{key} twice")
+        values[key] = float(value)
+    if not values:
+        raise BenchError(f"{name}: {name}.log prints no {prefix} values")
+    return values
 
 
 def run_header(folder):

@@ -103,7 +103,7 @@ def first_step(first_decision, weights_p, weights_n):
 
 def front_end(inputs, dither, d10, first, second, weights_p, weights_n, vref):
     """Gain and offset of the sampled input, and the scale of the top-plate steps, from the top-plate
-    difference before the first and second comparisons of converter frames.
+    difference before the first and second comparisons of frames with the converter's timing.
 
     Returns (gain, offset, scale): the model samples gain * x + offset for an input fraction x, and
     the top plates move by scale times the array's own steps, because the comparator and the top
@@ -121,13 +121,42 @@ def front_end(inputs, dither, d10, first, second, weights_p, weights_n, vref):
     return float(fitted_slope / slope), float(intercept / slope), scale
 
 
-def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0, rng=None, wrong=None):
+def sampled_inputs(inputs, dither, bits, balanced, scale, weights_p, weights_n, vref):
+    """Sampled input fraction of each frame from the top-plate difference with the array at a code
+    near balance (bits), where both top plates stand near VCM as at the last decisions.
+
+    The difference far from balance, as at the first comparison, also carries the voltage dependence
+    of the parasitics on the top plates, which the model does not hold.
+    """
+    fraction = np.asarray(inputs, float) / vref
+    zero = residue(np.zeros_like(fraction), dither, bits, weights_p, weights_n)
+    full = residue(np.ones_like(fraction), dither, bits, weights_p, weights_n)
+    return (np.asarray(balanced, float) / (scale * vref) - zero) / (full - zero)
+
+
+def front_end_transfer(fraction, points, sampled):
+    """Sampled fraction at each input fraction: the straight line fitted to the measured points, with
+    their departures from it interpolated in between and held beyond the ends.
+
+    Returns the sampled fractions, and the gain and offset of the line.
+    """
+    points, sampled = np.asarray(points, float), np.asarray(sampled, float)
+    gain, offset = np.polyfit(points, sampled, 1)
+    order = np.argsort(points)
+    departure = np.interp(fraction, points[order], (sampled - gain * points - offset)[order])
+    return gain * np.asarray(fraction, float) + offset + departure, float(gain), float(offset)
+
+
+def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0, rng=None, wrong=None,
+            offset_after=None):
     """Raw decisions (..., 11) of the set-and-test search as the sequencer runs it.
 
     input_fraction: differential input over VREF at the sampling instant, kT/C included.
     dither: (..., 3) bits d0 to d2. weights_p, weights_n: top-plate steps of b0 to b10 a side,
     broadcast against the conversions. noise: comparator, in units of VREF at the top plates. offset:
     the top-plate difference at which the comparator trips, in the same units.
+    offset_after: (trip after a cleared decision, trip after a kept decision) in the same units, for a
+    comparator that remembers its last decision. The first decision of a conversion still uses offset.
     wrong: {bit: top-plate error} added to the comparison of that bit alone, to plant a decision error.
     A decision keeps its bit when the N top plate stands above the P top plate.
     """
@@ -146,11 +175,18 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
     bits[..., 5] = 1
     difference = top_difference(bits, weights_p, weights_n, input_fraction, tracking_lsb_p)
 
+    previous = None
+
     def decide(bit):
-        compared = difference + (wrong.get(bit, 0.0) - offset)
+        nonlocal previous
+        trip = offset
+        if offset_after is not None and previous is not None:
+            trip = np.where(previous, offset_after[1], offset_after[0])
+        compared = difference + (wrong.get(bit, 0.0) - trip)
         if noise > 0:
             compared = compared + noise * rng.standard_normal(size=shape)
-        return compared < 0
+        previous = compared < 0
+        return previous
 
     def change(bit, value):
         nonlocal difference
@@ -170,6 +206,15 @@ def convert(input_fraction, dither, weights_p, weights_n, noise=0.0, offset=0.0,
         change(bit, 1)
         change(bit, decide(bit).astype(int))
     return bits.astype(int)
+
+
+def residue(input_fraction, dither, bits, weights_p, weights_n):
+    """Top-plate difference P less N after the last decision, with every plate at its raw decision,
+    in units of VREF. The N array is the complement of the P array, and its LSB plates tracked at VREF."""
+    input_fraction = np.asarray(input_fraction, float)
+    tracking = np.concatenate([np.asarray(dither), np.ones(input_fraction.shape + (2,), int)], axis=-1)
+    return top_difference(np.asarray(bits), np.asarray(weights_p, float), np.asarray(weights_n, float),
+                          input_fraction, tracking)
 
 
 # -1 dBFS of the codes left after the 3.5 LSB dither, about their middle
@@ -214,18 +259,19 @@ def true_jumps(weights_p, weights_n):
 
 
 def settled_at(trace, truth, tolerance=0.25):
-    """First conversion after which every learned jump stays within tolerance of the truth, or None."""
+    """First conversion after which every learned jump stays within tolerance of the truth, or None.
+
+    A bit settles only at one of its own accepted windows, so a bit that accepted none has not
+    settled, however close its starting weight lies.
+    """
     latest = 0
     for bit in estimator.CALIBRATED:
         ends, values = trace[bit]
-        start = estimator.jumps(trace["initial"])[bit] / estimator.ONE
-        history = np.concatenate([[start], values / estimator.ONE])
-        times = np.concatenate([[0], ends + 1])
-        outside = np.flatnonzero(np.abs(history - truth[bit]) > tolerance)
-        if outside.size and outside[-1] == history.size - 1:
+        outside = np.flatnonzero(np.abs(values / estimator.ONE - truth[bit]) > tolerance)
+        if values.size == 0 or (outside.size and outside[-1] == values.size - 1):
             return None
-        if outside.size:
-            latest = max(latest, times[outside[-1] + 1])
+        first = outside[-1] + 1 if outside.size else 0
+        latest = max(latest, ends[first] + 1)
     return int(latest)
 
 
@@ -249,7 +295,8 @@ def run_seed(parameters, seed, fraction, dither, wrong=None, noise_v=None):
 
 
 def run_seeds(parameters, seeds=100, count=RECORD, cycles=CYCLES, noise_v=None):
-    """SNDR before and after calibration, SFDR after, and conversions to settle, for each seed."""
+    """SNDR before and after calibration, SFDR after, conversions to settle and the true jumps, for
+    each seed."""
     fraction = sine_fraction(count, cycles)
     dither = dither_bits(lfsr_states(count))
     times = np.arange(count)
@@ -259,5 +306,6 @@ def run_seeds(parameters, seeds=100, count=RECORD, cycles=CYCLES, noise_v=None):
         results.append((measure.sndr_db(times, before, cycles / count),
                         measure.sndr_db(times, after, cycles / count),
                         measure.sfdr_db(after, cycles),
-                        settled_at(trace, truth)))
+                        settled_at(trace, truth),
+                        truth))
     return results

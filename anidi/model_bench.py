@@ -11,7 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 SEEDS = 100
 REACHED = 95
 LONG_RECORD = 1 << 22
-LONG_CYCLES = 65537
+
+# a prime far from p / q of the sample rate, and far from a whole number of cycles in the LFSR's
+# period of 65535 conversions. Near either, the dither meets the same input phases again and again
+# and the learned steps settle off their truth, as d9 did by 0.24 LSB on an ideal array at 65537.
+LONG_CYCLES = 1234577
 
 # each sampled MSB bottom plate with its coupling to the top plate
 SAMPLED_BITS = [f"b{bit}" for bit in range(5, 11)]
@@ -74,7 +78,9 @@ def main():
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     noise_mv = bench.simulate(folder, "comparator_noise", ROOT / "benches/comparator_noise.sp", header, netlist,
                               "noise_mv")
-    offset_mv = bench.simulate(folder, "comparator_trip", ROOT / "benches/model/comparator_trip.sp", header, netlist,
+    # A ramp of 4 mV a period finds the trip of a pair that is hundreds of millivolts off balance, which
+    # the fine steps of the dc bench's trip deck (within 1 mV) would not reach.
+    offset_mv = bench.simulate(folder, "comparator_ramp", ROOT / "benches/model/comparator_ramp.sp", header, netlist,
                                "trip_mv")
     side, sampled = array(environment("SIGNOFF_NETLIST"), corner)
     temperature = float(environment("SIGNOFF_TEMP"))
@@ -101,6 +107,13 @@ def main():
     if unsettled:
         print(f"{unsettled} of {SEEDS} seeds did not settle within {model.RECORD} conversions; they count as {model.RECORD}")
 
+    # the estimator reads a jump only within NBW / 2
+    largest = {bit: max(abs(r[4][bit]) for r in results) for bit in estimator.CALIBRATED}
+    reach = estimator.CLAMP / estimator.ONE
+    print("largest |true jump| over the seeds: "
+          + ", ".join(f"d{bit} {value:.3f} LSB" for bit, value in largest.items())
+          + f"; NBW / 2 = {reach:.3f} LSB")
+
     save_records(folder, parameters, results, after)
 
     bench.figure("sndr_p95_db", measure.reached_by(after, REACHED))
@@ -109,6 +122,7 @@ def main():
     bench.figure("sfdr_db", measure.reached_by(sfdr, REACHED))
     bench.figure("convergence_conversions", float(np.sort(settled)[REACHED - 1]))
     bench.figure("noise_used_mv", used_mv)
+    bench.figure("largest_true_jump_lsb", max(largest.values()))
     return 0
 
 

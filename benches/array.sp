@@ -92,11 +92,32 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10
   let t = t + 10e-9
 end
 let lsb_group_lsb = w_d0 + w_d1 + w_d2 + w_d3 + w_d4
+let msb_group_lsb = w_d5 + w_d6 + w_d7 + w_d8 + w_d9 + w_d10
 let lsb_mv = lsb*1e3
+
+* share of each bit in its own sub-array of 31 units
+* A scale error of the whole lsb sub-array (the bridge) cancels here, while a plate that couples
+* into one bit shows as that bit's difference.
+let share_error_lsb = 0
+let units = 1
+foreach bit 0 1 2 3 4 5 6
+  if $bit lt 5
+    let share_d$bit = units*lsb_group_lsb/31
+    let units = 2*units
+  else
+    let share_d$bit = msb_group_lsb/31
+  end
+  let difference_d$bit = w_d$bit - share_d$bit
+  let size = abs(difference_d$bit)
+  let share_error_lsb = (size gt share_error_lsb)*size + (size le share_error_lsb)*share_error_lsb
+end
 
 print code_error_lsb lsb_mv
 print error_127 error_128 error_255 error_256 error_511 error_512 error_767 error_895
 print w_d0 w_d1 w_d2 w_d3 w_d4 w_d5 w_d6 w_d7 w_d8 w_d9 w_d10 lsb_group_lsb
+print share_error_lsb msb_group_lsb
+print share_d0 share_d1 share_d2 share_d3 share_d4 share_d5 share_d6
+print difference_d0 difference_d1 difference_d2 difference_d3 difference_d4 difference_d5 difference_d6
 .endc
 
 .end

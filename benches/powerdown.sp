@@ -4,11 +4,12 @@ ANIDI power-down current: VDDA and VREF with the clock stopped
 
 * power-down enters mid-frame after two conversions; the clock stops two periods later
 .param tfirst=218.85n tsleep={tfirst+2.52u} tstop_clock={tsleep+125n}
+.param tquiet_start={tstop_clock+1u} tquiet_end={tsleep+31u}
 .include $ROOT/benches/supplies.inc
 
-vclkraw clkraw 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
-vclkon clkon 0 pwl(0 {vdd} {tstop_clock} {vdd} {tstop_clock+0.2n} 0)
-bclk clk 0 v=v(clkraw)*v(clkon)/{vdd}
+* the clock's last pulse ends before it stops, so that no source edge falls in the power-down
+.param period=62.5n pulses={floor(tstop_clock/period)+1}
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n {period} {pulses})
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.2n 0 50n 0 51n {vdd})
 vpd pd 0 pwl(0 0 {tsleep} 0 {tsleep+1n} {vdd})
 
@@ -28,7 +29,8 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n pd valid
 .meas tran vref_ua param='-reference_current*1e6'
 
 .save i(vsupply_a) i(vreference)
-.tran 0.1n {tsleep+30u} 0 1n
+.include $ROOT/benches/step_limit.inc
+.tran 0.1n {tsleep+30u} 0 20n
 .control
 run
 quit

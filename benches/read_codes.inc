@@ -1,7 +1,10 @@
 * reads the input, decisions and dither of each conversion into conversions.txt, with the top-plate
-* difference 2 ns before the comparator's first and second rising edges
+* difference 2 ns before the comparator's first and second rising edges, and the residue after the
+* last decision, 2 ns before the rising edge that follows it
 .control
+let tend = time[length(time) - 1]
 let input = vector(frames)
+let residue = vector(frames)
 let first = vector(frames)
 let second = vector(frames)
 let held = vector(frames * 11)
@@ -30,6 +33,18 @@ while k lt frames
   end
   let first[k] = held[k * 11]
   let second[k] = held[k * 11 + 1]
+
+  * a failed meas keeps its old value, so a residue that was not read is left at 99 V
+  let residue[k] = 99
+  let tresidue = tsample + 91.5n + 11 * 62.5n
+  if tresidue lt tend
+    let residue_p = 99
+    let residue_n = 0
+    meas tran residue_p find v(xadc.xcore.top_p) at=$&tresidue
+    meas tran residue_n find v(xadc.xcore.top_n) at=$&tresidue
+    let residue[k] = residue_p - residue_n
+  end
+
   let bit = 0
   let weight = 1
   while bit lt 11
@@ -52,9 +67,10 @@ let raw = tran1.rawword
 let dither = tran1.ditherword
 let first = tran1.first
 let second = tran1.second
+let residue = tran1.residue
 set wr_vecnames
 set wr_singlescale
-wrdata conversions.txt input raw dither instant first second
+wrdata conversions.txt input raw dither instant first second residue
 setplot new
 let comparison = vector(frames * 11)
 let held = tran1.held

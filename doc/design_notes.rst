@@ -126,6 +126,15 @@ Coupling from lsb to top
 Stray weight on single bits
    The bridge plate couples about 0.1 fF to each neighbouring plate, and a met4 strap that rejoined a top row passed next to the d6 and d8 plates, so d0 and d2 read about 0.35 LSB high and d8 0.3 fF high. The bridge sits at the end of a row with the ring and the spare dummy on two of its sides now, the strap is gone, and no bit lane runs under the bridge plate.
 
+Bridge plate on the top node
+   The first drawn bridge had its met3 plate on top, beside a d2 unit and a d4 unit. A bottom plate that couples straight into the top plate weighs 32 times what it would on lsb, so about 0.1 fF from each made d2 read 4.33 LSB and d4 16.27 LSB at tt, every d2 step 1.29 to 1.41 LSB wide. The bridge's met3 plate is on lsb now, its capm on top through a finger of its own across the plate, and it reaches lsb through a via3 tab and a met4 riser to the row 7 lsb finger. The largest coupling from a plate of d0 to d4 into top fell from 0.109 fF (b4) to 0.025 fF, and ``bit_share`` holds every bit of d0 to d6 within 0.05 LSB of its share of its sub-array.
+
+Coverage over the cap corners
+   With the bridge flipped, the coverage of d4 to d0 spread by 0.32 to 0.36 LSB over the cap corners, against 0.19 LSB before, because the old couplings into top had offset part of the fixed lsb parasitic (about 13.7 fF). No bridge size then fits 31.0 to 31.2 LSB at every corner. The lsb riser runs 0.355 um beside the top spine, which raises the fixed coupling between lsb and top from 0.60 to 0.84 fF and cuts the spread to 0.09 LSB. A 2.02 um square bridge read 31.17 to 31.25 LSB and a 2.01 um one fell below 31.0, so the bridge is 2.01 x 2.02 um, which reads 31.03 to 31.12 LSB. The drawn coupling is extracted at nominal only, so its own process spread is not in the corners. Thinner shields closer to the top fingers, and the outer lsb join moved past the met2 risers, were tried and not kept, because they made the MSB units of rows 2 and 5 lighter (0.052 LSB of share error at ff_hot) or added 0.57 fF to the substrate for 0.03 LSB less spread.
+
+Bridge tab against the ring
+   The first lsb tab of the flipped bridge stood 1.285 um from the capm of a ring dummy, and Magic's capm.11 rule failed. The tab is 1.34 um from it now.
+
 Array bench without a supply
    The first array bench did not use {vdd}, which the locked corners set, and signoff refused the run. The precharge switches are driven from a {vdd} pulse now.
 
@@ -137,6 +146,10 @@ Undamped package
 
 Maximum step and solver in the wakeup bench
    About two thirds of a wakeup run is the 100 us of power-down, where nothing moves and the 1 ns maximum step alone sets about 100,000 timepoints. Copies of the wakeup runs of the clean-clone run at commit 63a42fc were repeated with a 2 ns maximum step and, separately, with ngspice's KLU solver (13% less analysis time on the first 3.9 us at tt). At tt every code matched. At ss_cold the second code after release moved by one LSB in both, and with KLU two codes moved at ff_hot, which moves the wakeup row by a quarter of a LSB at that corner. The codes sit that close to a decision because the wake-up error is the quantization of one code (see below), so neither change is used.
+
+Maximum step in power-down
+   ngspice holds one maximum step for a whole run, so the wakeup and powerdown decks now take 20 ns and hold the step to 1 ns while the converter runs through the breakpoints of a square source (``benches/step_limit.inc``), which falls silent from 1 us after the clock stops until 100 ns before it restarts. The clock is built from two pulse trains, so that no source edge falls in the power-down either. A plain 20 ns maximum step was tried first and moved the value of a conversion before the power-down by 0.047 LSB at ff_hot, and a plain 5 ns step one by 0.14 LSB at tt on the first array, so the conversions keep their 1 ns step.
+   Each conversion was judged by its raw code less the top-plate residue after its last decision, against the 1 ns deck on the same cells and redrawn array (``signoff sim`` of both decks at each corner). Every conversion agrees within 0.0043 LSB at tt, ss_cold and ff_hot, except the second conversion at ff_hot, which comes before the power-down and whose last decision sits at the comparator's trip. Its code moved by one step there and its value by 0.050 LSB, and by 0.047 LSB with the plain 20 ns step. The wakeup figure is unchanged at every corner (0.365, 0.367 and 0.362 LSB), and the node extremes agree within 0.3 mV. At tt the run took 196 s of analysis and 43,394 accepted timepoints, against 438 s and 157,236. The powerdown run at ff_hot took 65 s against 154 s, with the same current (0.393 uA).
 
 Sine deck without the top plates
    The conversion reader was extended to read the top-plate difference before each comparison, and the sine deck, unlike the dc and wakeup decks, did not save top_p and top_n. The sine burst of the clean-clone run at commit e790086 therefore gave no value. The sine deck saves both nodes now, and its figure (60.15 dB) is unchanged.
@@ -225,6 +238,8 @@ Every block bench was run once at the crossings that the specification's ranges 
      - 20, 5
 
 No block stopped working at a crossing. The boosted devices of the input switch exceed VDDA at every crossing by 12 to 18 mV, the same edge spike as at tt and ff_hot (see *Boosted devices at the sample edge*), and the switch's logic nodes leave the rails by as much as at the main corners (see *Logic nodes at the sample edges*). The sampling driver rows come from the shared sequence. Its plates reach -0.098 V at sf, 2 mV inside the limit, which is the smallest margin met at any corner. The first interlocked driver had reached 1.8998 V on an inner node at fs.
+
+The block benches of the top switch and the reference drivers load them with a copy of the array's bridge, which now stands with its met3 plate on lsb at 2.01 x 2.02 um. Both were run again at the four crossings with ``make crossed CROSSED_BENCHES="block_top_switch block_ref_driver"`` on the cells of this change. Neither failed, the top plates stayed between 0.013 V (sf) and 1.573 V (ss at 1.71 V and -40 C with low passives), and the LSB nodes between 0.046 V and 1.552 V (sf). The other blocks' benches and cells are unchanged since commit 63a42fc.
 
 Calibration and model
 ---------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling, and rows V1 to V6 from the review of the landed converter, which read its netlists, its extracted array and four of its transistor conversions as waveforms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. The model rows come from the model bench in the same run, at each corner's block parameters. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -144,3 +144,33 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Minor
      - The 12 LSB of B3 and a comparator offset budget of 10 LSB at 3 sigma.
      - Row ``comparator_offset`` (3 sigma of five fixed-seed samples, block bench) and ``dc_linearity_mismatch``, whose post-processing prints the raw codes at both end inputs. Met (mean less and plus 3 sigma -21.2 to 17.0 mV, and 0.79 LSB).
+   * - V1
+     - The bridge's met3 plate was the top node and sat beside a d2 unit and a d4 unit. A bottom plate coupled straight into the top plate weighs 32 times what it would on lsb, so d2 read 4.30 to 4.37 LSB and d4 16.21 to 16.32 LSB over the corners, every d2 step was 1.29 to 1.41 LSB wide, and each model_agreement miss at tt and ss_cold was one decision at such a step.
+     - Serious
+     - The bridge's met3 plate is on lsb and its capm on top, so no bottom plate faces a met3 plate of the top node. The largest coupling from a plate of d0 to d4 into top fell from 0.109 to 0.025 fF.
+     - Row ``bit_share`` of ``signoff/cdac.toml``, of the project's own: the array bench holds each of d0 to d6 within 0.05 LSB of its share of its sub-array at every corner. Met (0.033, 0.027 and 0.040 LSB at tt, ss_cold and ff_hot, d2 at 4.04 LSB). The first drawing reads 0.26, 0.22 and 0.31 LSB on the same bench.
+   * - V2
+     - The model's front-end gain, offset and step scale were fitted to the top plates of the converter run that model_agreement compares it with.
+     - Serious
+     - The dc post-processing runs two block decks on the run's own models and cells: ``front_end`` (input switches, sampling drivers and their sequence, reference drivers, top switch, both extracted arrays and the comparator as a load, driven by sources with the converter's timing, at the eight dc inputs) for gain, offset and step scale, and ``comparator_trip`` (the comparator clocked at 16 MHz with its enable, from capacitive sources of the top plates' size at VCM) for the trip after kept and cleared decisions. Nothing in the model comes from the converter run.
+     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). STATE_V2
+   * - V3
+     - The 2.05 um bridge put 31.44 to 31.63 LSB under d5, so d10's systematic jump sat near -0.57 LSB, and with unit mismatch about one array in twenty fell outside the estimator's reach of NBW / 2 = 1 LSB.
+     - Moderate
+     - A 2.01 x 2.02 um bridge and a fixed drawn coupling between lsb and top, which holds the coverage within 0.1 LSB over the cap corners.
+     - Row ``lsb_array_coverage`` at every corner (31.08, 31.12 and 31.03 LSB, met, within the plan's 31.0 to 31.2). The model bench prints the largest true jump of d7 to d10 over its 100 seeds beside NBW / 2 (``largest_true_jump_lsb``, STATE_V3).
+   * - V4
+     - The model bench's long record (2^22 conversions, 65537 cycles) was one cycle from a sixty-fourth of the sample rate, and 65537 cycles nearly repeat against the LFSR's period, which biased the learned d9 step of a mismatch-free array by about 0.24 LSB.
+     - Minor
+     - 1234577 cycles, a prime far from every fraction p / q of the sample rate with q up to 256 (for c cycles in N conversions, abs(q c - p N) is at least 9,096).
+     - ``tests/test_calibration.py::test_long_record_learns_the_true_steps``: a mismatch-free array over the bench's long record at eight alignments of the dither, each bit with at least eight accepted windows, the mean end error of every bit within 0.05 LSB and every end within 0.15 LSB. Met (at most 0.019 LSB in the mean). 65537 cycles fails it (d9 at +0.12 LSB in the mean). One record alone is not held to 0.05 LSB, because the one-eighth update leaves each learned step about 0.044 LSB rms from its truth.
+   * - V5
+     - CI took 49 to 53 minutes against the specification's 30, because two thirds of the wakeup bench and of its planted fault was 100 us of power-down at a 1 ns maximum step, and the five planted faults shared the cores one each.
+     - Minor
+     - The wakeup and powerdown decks take a 20 ns maximum step in power-down and hold 1 ns while the converter runs. Each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, except one conversion at a decision boundary (0.050 LSB), see *Design notes*. ``signoff run`` is given twice the cores, so the sine run starts at once and each fault gets more than one core.
+     - The README's CPU table and the wall time of the clean-clone run. STATE_V5
+   * - V6
+     - ``settled_at`` counted a calibrated bit that never closed a window as settled when its start lay within 0.25 LSB of the truth, so convergence could read early.
+     - Minor
+     - A bit settles only at an accepted window of its own, and a bit with none has not settled.
+     - ``tests/test_calibration.py``: a trace in which d10 closes no window reads unsettled, and one in which it closes windows settles at its own. Met. The row ``model_convergence`` is unmet, as R10 expects.

@@ -12,7 +12,8 @@ CAPM = (89, 44)
 PITCH_X = 3.52
 PITCH_Y = 3.8
 UNIT = 2.0
-BRIDGE = 2.05
+BRIDGE = (2.01, 2.02)
+GROWTH = [(side - UNIT) / 2 for side in BRIDGE]
 RIM = 0.14
 LANES = [1.0, 0.58, 1.42, 0.16, 1.84]
 
@@ -31,8 +32,9 @@ CORE = [
 ]
 TOP_ROWS = range(2, 6)
 
-# The bridge plate is on top and couples about 0.1 fF to each neighbouring plate, which adds to
-# that bit, so the ring and the spare dummy take two of its four sides.
+# The bridge has its met3 plate on lsb and its capm on top, so that no bit plate faces a met3 plate
+# of top, where 0.1 fF adds 0.35 LSB to that bit. Its sides differ by one grid step to land d4 to d0
+# between 31.0 and 31.2 LSB.
 BRIDGE_SLOT = (7, 6)
 SPARE_SLOT = (7, 5)
 
@@ -52,13 +54,12 @@ def pin(layer, name, x0, y0, x1, y1):
     cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=5))
 
 
-def capacitor(x, y, size):
-    rect(CAPM, x, y, x + size, y + size)
-    rect(MET3, x - RIM, y - RIM, x + size + RIM, y + size + RIM)
-    start = (size - 1.4) / 2 + 0.1
+def capacitor(x, y, width, height):
+    rect(CAPM, x, y, x + width, y + height)
+    rect(MET3, x - RIM, y - RIM, x + width + RIM, y + height + RIM)
     for i in range(4):
         for j in range(4):
-            cut(VIA3, x + start + 0.4 * i, y + start + 0.4 * j)
+            cut(VIA3, x + (width - 1.2) / 2 + 0.4 * i, y + (height - 1.2) / 2 + 0.4 * j)
 
 
 # met3 tab off a plate edge into the row gap, its cut 0.15 um clear of the capm
@@ -92,9 +93,9 @@ for j, line in enumerate(CORE):
     for i, name in enumerate(line.split()):
         x, y = slot(i, j)
         if name == "b":
-            capacitor(x - 0.025, y - 0.025, BRIDGE)
+            capacitor(x - GROWTH[0], y - GROWTH[1], *BRIDGE)
         else:
-            capacitor(x, y, UNIT)
+            capacitor(x, y, UNIT, UNIT)
         if name.isdigit():
             # d10 under the spare runs south, so that no bit lane passes under the bridge plate
             south = j < 4 or (i, j) == (7, 4)
@@ -118,19 +119,23 @@ for j in range(8):
     if j in TOP_ROWS:
         end = spare_x - 0.065 if j == SPARE_SLOT[1] else right + 0.5
     elif j == BRIDGE_SLOT[1]:
-        end = bridge_x + UNIT - 0.235
+        end = bridge_x - PITCH_X + UNIT - 0.235
     else:
         end = 7 * PITCH_X + UNIT + RIM + 0.1
     rect(MET4, left, finger(j)[0], end, finger(j)[1])
 rect(MET4, left, finger(2)[0], left + 0.5, finger(5)[1])
-rect(MET4, right, finger(2)[0], right + 0.5, bridge_y - 0.11)
+rect(MET4, right, finger(2)[0], right + 0.5, finger(7)[0] - 0.3)
 rect(MET4, left, finger(0)[0], left + 0.5, finger(1)[1])
 rect(MET4, left, finger(6)[0], left + 0.5, finger(7)[1])
 
-# bridge plate up to the right top spine
-via_x = bridge_x + 1.6
-tab(VIA3, via_x, bridge_y - 0.025, True)
-rect(MET4, via_x - 0.165, bridge_y - 0.44, right + 0.5, bridge_y - 0.11)
+# bridge capm to the right top spine, its plate up to the lsb finger of the row above
+# The lsb riser runs beside the top spine on purpose. About 0.25 fF of fixed coupling there
+# offsets the fixed lsb parasitic over the cap corners, which alone spread d4 to d0 by 0.3 LSB
+# from cap low to cap high. The tab stays 1.34 um off the ring capm (capm.11).
+rect(MET4, bridge_x - GROWTH[0] - RIM - 0.1, finger(BRIDGE_SLOT[1])[0], right, finger(BRIDGE_SLOT[1])[1])
+tab_x = 8 * PITCH_X - 1.34 - 0.19
+via_y = tab(VIA3, tab_x, bridge_y + UNIT + GROWTH[1], False)
+rect(MET4, tab_x - 0.165, via_y - 0.165, tab_x + 0.165, finger(7)[0] + 0.1)
 
 # spare dummy tied to its own plate, and to vss through the row 5 shield
 tab(VIA3, spare_x + 0.5, spare_y + UNIT, False)
@@ -148,7 +153,7 @@ ring = [(i, -1) for i in range(-1, 9)] + [(8, j) for j in range(0, 9)]
 ring += [(i, 8) for i in range(7, -2, -1)] + [(-1, j) for j in range(7, -1, -1)]
 exits = [(-1, 0), (-1, 6)]
 for a, b in zip(ring, ring[1:] + ring[:1]):
-    capacitor(*slot(*a), UNIT)
+    capacitor(*slot(*a), UNIT, UNIT)
     (xa, ya), (xb, yb) = slot(*a), slot(*b)
     x0, y0 = min(xa, xb) - RIM, min(ya, yb) - RIM
     x1, y1 = max(xa, xb) + UNIT + RIM, max(ya, yb) + UNIT + RIM

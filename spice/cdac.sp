@@ -67,9 +67,10 @@ xc1_2 lsb b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc0_1 lsb b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bridge
-* 2.05 um square against the 2 um unit, so that d4 to d0 still add up to 31 LSB with up to
-* 11 fF on lsb at cap low. Its met3 plate faces top, where stray capacitance only scales the gain.
-xbridge lsb top sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+* 2.01 x 2.02 um against the 2 um unit, with about 0.85 fF of drawn coupling beside it, so that
+* d4 to d0 add up to 31.0 to 31.2 LSB against d5 with the lsb parasitic at every corner. Its met3
+* plate is on lsb, so that no bit plate couples straight into top.
+xbridge top lsb sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.02
 
 * dummies
 * a ring of 36 around the 8 x 8 core and one in its spare slot, so that every active

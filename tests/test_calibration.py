@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from anidi import estimator, model
+from anidi import estimator, measure, model, model_bench
 
 IDEAL = np.array(estimator.NOMINAL, float)
 SIDE = IDEAL / IDEAL.sum()
@@ -131,3 +131,67 @@ def test_model_sine_is_coherent_and_leaves_dither_room():
     assert codes_wanted.min() > 0
     assert codes_wanted.max() + 3.5 < 1023
     assert (codes_wanted.max() - codes_wanted.min()) / 2 == pytest.approx(454.4, abs=0.2)
+
+
+def test_long_record_learns_the_true_steps():
+    # one record ends each learned step within about 0.05 LSB rms of its truth, so the record runs
+    # at eight alignments of the dither against the sine (the first is the bench's own) and the
+    # tighter bound applies to their mean
+    count, cycles = model_bench.LONG_RECORD, model_bench.LONG_CYCLES
+    assert np.gcd(cycles, count) == 1
+    fraction = model.sine_fraction(count, cycles)
+    states = model.lfsr_states(count + (1 << 16))
+    fixed, _ = model.fixed_weights(SIDE)
+    truth = model.true_jumps(SIDE / 2, SIDE / 2)
+    errors = []
+    for start in range(0, 1 << 16, 1 << 13):
+        dither = model.dither_bits(states[start:start + count])
+        raw = model.convert(fraction, dither, SIDE / 2, SIDE / 2)
+        trace, _ = estimator.calibrate(raw, dither, fixed)
+        assert all(len(trace[bit][1]) >= 8 for bit in estimator.CALIBRATED)
+        errors.append([trace[bit][1][-1] / estimator.ONE - truth[bit] for bit in estimator.CALIBRATED])
+    errors = np.array(errors)
+    assert np.max(np.abs(errors.mean(axis=0))) < 0.05
+    assert np.max(np.abs(errors)) < 0.15
+
+
+# the array's own starting jumps are all zero, so every bit starts within 0.25 LSB of these
+TRUTH = {7: 0.1, 8: -0.1, 9: 0.05, 10: 0.2}
+
+
+def hand_trace(windows):
+    """Trace of accepted windows given as {bit: [(closing conversion, learned jump in LSB)]}."""
+    fixed, _ = model.fixed_weights(SIDE)
+    trace = {"initial": fixed}
+    for bit in estimator.CALIBRATED:
+        rows = windows.get(bit, [])
+        trace[bit] = (np.array([end for end, _ in rows], np.int64), estimator.fixed([value for _, value in rows]))
+    return trace
+
+
+def test_a_bit_without_an_accepted_window_has_not_settled():
+    windows = {7: [(1000, 0.12)], 8: [(5000, -0.1)], 9: [(20000, 0.0)]}
+    assert model.settled_at(hand_trace(windows), TRUTH) is None
+
+
+def test_a_bit_settles_at_its_own_accepted_window():
+    windows = {7: [(1000, 0.12)], 8: [(5000, -0.1)], 9: [(20000, 0.4), (40000, 0.1)], 10: [(300000, 0.15)]}
+    assert model.settled_at(hand_trace(windows), TRUTH) == 300001
+    windows[10] = [(100, 0.15)]
+    assert model.settled_at(hand_trace(windows), TRUTH) == 40001
+    windows[10].append((200, 0.5))
+    assert model.settled_at(hand_trace(windows), TRUTH) is None
+
+
+def test_run_seeds_hands_back_the_truth_of_each_seed():
+    parameters = model.Parameters(corner="tt", side_weights=SIDE / 2, sampled_farad=2e-12, temperature_c=27,
+                                  noise_v=0.2e-3, offset_v=0.0)
+    count, cycles = 1 << 14, 4099
+    results = model.run_seeds(parameters, seeds=2, count=count, cycles=cycles)
+    fraction = model.sine_fraction(count, cycles)
+    dither = model.dither_bits(model.lfsr_states(count))
+    for seed, result in enumerate(results):
+        _, after, _, truth = model.run_seed(parameters, seed, fraction, dither)
+        assert result[4] == truth
+        assert result[2] == measure.sfdr_db(after, cycles)
+        assert truth != model.true_jumps(SIDE / 2, SIDE / 2)

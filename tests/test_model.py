@@ -68,6 +68,72 @@ def test_a_wrong_decision_beyond_the_redundancy_shows():
     assert np.max(np.abs(wrong - clean)) >= 13
 
 
+def test_residue_of_the_lowest_code():
+    # full dither: every P plate falls to VSS from the midpoint or VREF, every N plate ends at VREF
+    weights = ideal_top_weights()
+    bits = np.zeros(11, int)
+    assert model.residue(0.0, np.ones(3, int), bits, weights, weights) == pytest.approx(-weights.sum())
+
+
+def test_residue_lies_within_the_last_step_and_leaves_the_input():
+    weights = ideal_top_weights()
+    fraction = np.linspace(-0.95, 0.95, 3001)
+    dither = model.dither_bits(model.lfsr_states(fraction.size))
+    raw = model.convert(fraction, dither, weights, weights)
+    residue = model.residue(fraction, dither, raw, weights, weights)
+    assert np.all(residue < 0)
+    assert np.all(residue >= -2 * weights[0])
+
+    # the code less the residue is the input, unquantised
+    differential, dither_weights = codes.differential_weights(weights, weights)
+    unquantised = codes.reconstruct(raw, dither, differential, dither_weights) - residue * 1023 / (2 * weights).sum()
+    slope, offset = np.polyfit(fraction, unquantised, 1)
+    assert np.max(np.abs(unquantised - (slope * fraction + offset))) < 1e-9
+
+
+def test_sampled_inputs_recover_a_known_gain_and_offset():
+    weights = ideal_top_weights()
+    inputs = np.linspace(-1.1, 1.1, 9)
+    dither = model.dither_bits(model.lfsr_states(inputs.size))
+    gain, offset, scale, vref = 0.998, 0.0004, 0.967, 1.2
+    sampled = gain * inputs / vref + offset
+    bits = model.convert(sampled, dither, weights, weights)
+    balanced = model.residue(sampled, dither, bits, weights, weights) * scale * vref
+    found = model.sampled_inputs(inputs, dither, bits, balanced, scale, weights, weights, vref)
+    assert found == pytest.approx(sampled, abs=1e-12)
+    _, fitted_gain, fitted_offset = model.front_end_transfer(inputs / vref, inputs / vref, found)
+    assert (fitted_gain, fitted_offset) == pytest.approx((gain, offset), abs=1e-9)
+
+
+def test_front_end_transfer_passes_through_its_points():
+    points = np.array([-0.9, -0.3, 0.3, 0.9])
+    sampled = 0.99 * points + 0.001 + np.array([0.0002, -0.0003, 0.0001, 0.0])
+    found, _, _ = model.front_end_transfer(points, points, sampled)
+    assert found == pytest.approx(sampled, abs=1e-12)
+    # between two points the departure from the line is interpolated
+    middle, gain, offset = model.front_end_transfer(np.array([0.0]), points, sampled)
+    line = gain * points + offset
+    assert middle[0] == pytest.approx(offset + ((sampled - line)[1] + (sampled - line)[2]) / 2, abs=1e-12)
+
+
+def test_a_trip_that_follows_the_previous_decision():
+    weights = ideal_top_weights()
+    fraction = np.array([0.5])
+    dither = np.zeros((1, 3), int)
+
+    # far trips: a cleared decision is followed by a kept one and a kept one by a cleared one
+    raw = model.convert(fraction, dither, weights, weights, offset_after=(10.0, -10.0))
+    assert list(raw[0][::-1]) == [1, 0, 1, 0, 1, 0, 1, 0, 1, 0, 1]
+
+    # equal trips after either decision are one fixed trip
+    fraction = np.linspace(-0.9, 0.9, 997)
+    dither = model.dither_bits(model.lfsr_states(fraction.size))
+    trip = 0.3 * weights[0]
+    fixed = model.convert(fraction, dither, weights, weights, offset=trip)
+    following = model.convert(fraction, dither, weights, weights, offset=trip, offset_after=(trip, trip))
+    assert np.array_equal(fixed, following)
+
+
 def test_unit_mismatch_follows_the_kit():
     rng = np.random.default_rng(3)
     errors = model.unit_errors(rng, 400, "tt")

@@ -61,7 +61,7 @@ xcp2_4 lsb_p bp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_1 lsb_p bp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp1_2 lsb_p bp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcp0_1 lsb_p bp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridge_p lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xbridge_p top_p lsb_p sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.02
 
 * p msb units, capm on top_p
 xcp10_1 top_p bp10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -128,7 +128,7 @@ xcn2_4 lsb_n bn2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_1 lsb_n bn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn1_2 lsb_n bn1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcn0_1 lsb_n bn0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xbridge_n lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+xbridge_n top_n lsb_n sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.02
 
 * n msb units, capm on top_n
 xcn10_1 top_n bn10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2

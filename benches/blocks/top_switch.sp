@@ -147,9 +147,9 @@ xlsb_n29 lsb_n bottom_n_lsb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xlsb_n30 lsb_n bottom_n_lsb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xlsb_n31 lsb_n bottom_n_lsb sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* bridges, 2.05 um as in the array
-xbridge_p lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
-xbridge_n lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=2.05 l=2.05
+* bridges as in the array, met3 plate on lsb
+xbridge_p top_p lsb_p sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.02
+xbridge_n top_n lsb_n sky130_fd_pr__cap_mim_m3_1 w=2.01 l=2.02
 
 * comparator input and top-plate wiring
 ccomparator_p top_p 0 10f
