@@ -79,7 +79,7 @@ def main():
     noise_mv = bench.simulate(folder, "comparator_noise", ROOT / "benches/comparator_noise.sp", header, netlist,
                               "noise_mv")
     # A ramp of 4 mV a period finds the trip of a pair that is hundreds of millivolts off balance, which
-    # the fine steps of the dc bench's trip deck (within 1 mV) would not reach.
+    # the fine steps of the dc bench's trip deck (within 0.5 mV) would not reach.
     offset_mv = bench.simulate(folder, "comparator_ramp", ROOT / "benches/model/comparator_ramp.sp", header, netlist,
                                "trip_mv")
     side, sampled = array(environment("SIGNOFF_NETLIST"), corner)

@@ -84,4 +84,6 @@ and keeps the bit under test when the difference lies below its trip point. The 
 
 The model bench takes its parameters from simulations at the corner. The comparator's noise is the .noise estimate of the comparator_noise deck, and its trip point comes from a slow ramp (4 mV a period) through the comparator and output latch. The top-plate steps and the sampled capacitance come from the extracted array that the same run simulates. The input is a coherent sine of 4099 cycles in 2^18 conversions at -1 dBFS of the range left after the 3.5 LSB dither (454 LSB peak). Each of the 100 seeds draws its own unit mismatch, comparator noise and kT/C noise, and the same dither sequence.
 
-``model.sndr_p95_db`` is the largest SNDR that at least 95 of the 100 seeds reach, which is the sixth-lowest value, and not ``numpy.percentile(sndr, 95)``. With 94 seeds at 54 dB and 6 at 57 dB the figure is 54 dB. ``anidi.measure.reached_by`` computes it, and its tests hold such unequal sets in both orders. The calibrated figure uses the weights learned over the record, applied to every conversion of it. ``model.calibration_loss_db`` is the largest drop from the uncalibrated to the calibrated SNDR of any seed. ``model.convergence_conversions`` is the conversion after which every learned step stays within 0.25 LSB of the seed's true step, reached by 95 seeds, and a seed that never settles counts as the record length.
+The dc bench runs the model at its own inputs and dither, with parameters from two block runs on the run's own models and cells, and nothing from the converter run that it is compared with. The ``front_end`` deck drives the input switches, the sampling drivers, the reference drivers, the top switch and both extracted arrays, with the comparator as a load, from sources with the converter's timing, one frame an input. The top-plate difference after the first step gives the step scale (about 0.96 to 0.97, because the comparator and the top switches load the top plates beyond the array's netlist), and the difference with the array set to a code near balance gives the sampled input, which the model takes as a line with the measured departures from it interpolated. The ``comparator_trip`` deck clocks the comparator at 16 MHz with its enable from floating capacitive sources of the top plates' size at VCM, and steps the input by 0.05 mV after a kept and after a cleared decision. The model takes the trip after each decision. The ramp deck of the model bench finds trips far off balance, which these fine steps do not reach.
+
+``model.sndr_p95_db`` is the largest SNDR that at least 95 of the 100 seeds reach, which is the sixth-lowest value, and not ``numpy.percentile(sndr, 95)``. With 94 seeds at 54 dB and 6 at 57 dB the figure is 54 dB. ``anidi.measure.reached_by`` computes it, and its tests hold such unequal sets in both orders. The calibrated figure uses the weights learned over the record, applied to every conversion of it. ``model.calibration_loss_db`` is the largest drop from the uncalibrated to the calibrated SNDR of any seed. ``model.convergence_conversions`` is the conversion after which every learned step stays within 0.25 LSB of the seed's true step, reached by 95 seeds, and a seed that never settles counts as the record length. A step settles only at an accepted window of its own, so a bit that closed no window has not settled, however close its extracted weight lies. The bench also prints the largest true jump of each calibrated bit over the 100 seeds beside NBW / 2, the reach of the estimator (``model.largest_true_jump_lsb``, which gates nothing).

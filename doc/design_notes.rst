@@ -251,14 +251,17 @@ Comparator slip not seen by the model
    A comparator input pair sized four times too small (4 um) raised the comparator's .noise estimate from 0.163 to 0.236 mV at tt and its trip point by about 1.5 mV. Ten model seeds at tt with those figures kept 58.7 to 59.3 dB, because the model meets 56 dB even at the 0.5 mV limit (57.6 dB). The slip stays planted as a listed miss. A width typed as 1.6 um in place of 16 um on one device of the pair moves the trip point to 255 mV (a 4 mV a period ramp at tt), which clips the model's sine, and ten seeds fell to 25 dB, so that slip is planted as the caught one.
 
 Model against transistors at the dc inputs
-   The dc bench runs the model at its own inputs and dither, on the extracted array of the run, and the row ``model_agreement`` holds the largest code difference within 1 LSB. Four arrangements were run:
+   The dc bench runs the model at its own inputs and dither, on the extracted array of the run, and the row ``model_agreement`` holds the largest code difference within 1 LSB. Five arrangements were run:
 
    1. No front-end gain or offset, and no comparator offset: up to 1.3 LSB at ss_cold and 1.4 LSB at ff_hot.
    2. The comparator trip point of the model bench (a 4 mV a period ramp, 3.0 mV at tt): up to 2 LSB at tt.
    3. The front end measured on the top plates of the run (the difference 2 ns before the first and second comparisons gives the gain, offset and scale of the sampled input), and the trip point of a second comparator inside the dc deck (ramps of 0.5 mV a period): 0.99, 1.00 and 1.41 LSB at tt, ss_cold and ff_hot. The extra comparator moved the transistor code at -0.854 V at tt by one d2 step (dc_linearity from 0.53 to 0.81 LSB), so it was not kept.
-   4. The same front end, and the offset of the comparator_offset deck run by the post-processing on the run's own models and cells: 1.34, 1.29 and 0.99 LSB. This is the arrangement kept.
+   4. The same front end, and the offset of the comparator_offset deck run by the post-processing on the run's own models and cells: 1.34, 1.29 and 0.99 LSB. It was kept until the array was redrawn.
 
-   Each miss is one code whose last decisions sit within 0.5 mV of the comparator's trip. In the extracted array d2 weighs 4.33 LSB, so its steps are 1.33 LSB wide and one such decision costs more than 1 LSB. The top-plate difference before each comparison, read from the run, differs from the model's by up to 0.5 mV within a conversion, and the comparator in place trips between 0.07 and 0.39 mV at ff_hot, where its block run reads 0.90 mV. The model has no kickback and no voltage dependence of the top-plate parasitics, and those are the next candidates. The row stays listed.
+   Each miss is one code whose last decisions sit within 0.5 mV of the comparator's trip. In the extracted array d2 weighs 4.33 LSB, so its steps are 1.33 LSB wide and one such decision costs more than 1 LSB. The top-plate difference before each comparison, read from the run, differs from the model's by up to 0.5 mV within a conversion, and the comparator in place trips between 0.07 and 0.39 mV at ff_hot, where its block run reads 0.90 mV. The model had no kickback and no voltage dependence of the top-plate parasitics, and those were the next candidates then.
+
+   5. The model from block runs alone (``front_end`` and ``comparator_trip`` decks on the run's models and cells, see *Calibration and model*), on the redrawn array. At ngspice's default reltol of 1e-3 this gave 0, 1.0015 and 0.998 LSB at tt, ss_cold and ff_hot. The residue after the last decision, read from the transistors and computed by the model, agreed within 0.07 mV in every frame that decided alike. The raw code less that residue, against the model's unquantised value, parted by 0.015 to 0.073 LSB. Every miss was a transistor decision against the sign of its own top plates: at ss_cold d0 cleared at -0.281 mV and d1 cleared at -0.378 mV, and at ff_hot d1 kept at +0.357 mV and cleared at -0.569 mV. On the first array the tt miss was d2 kept at +0.434 mV. Copies of the same decks at reltol 1e-4 decided each of these with its sign, their raw codes equalled the model's in every frame at all three corners, and the top-plate readings moved by less than 13 uV. The comparator's regeneration needs the tighter tolerance, not the model a new term. The dc deck runs at reltol 1e-4 now, which costs about half as much again (5.6 against 3.6 minutes at tt). The same tolerance in the comparator_trip deck (1e-5 there) removed 15 changes of decision in one series of steps, after which no dependence on the previous decision was left within one 0.05 mV step.
+   Gain and offset taken at the first comparison carry the voltage dependence of the top-plate parasitics and miss the curvature of the sampling (0.45 mV at ss_cold), so the front end is read near balance, as at the last decisions.
 
 Logic in ngspice
 ----------------

@@ -11,7 +11,7 @@ vcommon vcm 0 {vref/2}
 * released on the next falling edge, and enable rises with the first trial one edge later. That
 * trial (+/-20 mV) sets the previous decision, and the test step follows on the next falling edge.
 * Logic edges lag the clock by 0.32 ns with 0.2 ns edges, as in the converter.
-.param tstart={31.35n+0.32n} first=-1m spacing=0.05m previous=20m points=41
+.param tstart={31.35n+0.32n} first=-0.5m spacing=0.05m previous=20m points=21
 .csparam points={points}
 vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 vtrack track 0 pulse({vdd} 0 {tstart+62.5n} 0.2n 0.2n {187.3n} 250n)
