@@ -91,7 +91,7 @@ Calibration
 
 The estimator runs in the background on every conversion while CAL_EN is high and never stalls the converter. It starts from the weights of the extracted array and learns the step at each transition of d10, d9, d8 and d7 from histograms in bins of 2 LSB, counted until 256 codes fall in the reference bin. A window whose input density is not flat across the bins, or whose counter saturates, is discarded, so a DC input or a few multiplexed DC channels leave the weights where they are. An accepted window moves a step by one eighth of its error, clamped to 1 LSB. The rules are given in *Calibration and model*.
 
-With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs about 4 x 10^5 conversions for its first, so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB.
+With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs 357,000 to 372,000 conversions for its first, so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB.
 
 Power-down and wake-up
 ----------------------
@@ -105,14 +105,20 @@ Every row of the specification and of the project is listed at the three corners
 
 .. include:: electrical.rst
 
-The figures come from the clean-clone run of ``.ci/run`` at commit 86224fb on 2026-12-20.
+The drawn array alone is judged by ``signoff/cdac.toml`` on its extracted netlist, with DRC, LVS and a planted layout fault. ``bit_share`` holds each of d0 to d6 within 0.05 LSB of its share of its own sub-array.
+
+.. include:: array_electrical.rst
+
+The figures come from the clean-clone run of ``.ci/run`` at commit a0b9305 on 2026-12-21, except the noise-limit figures below.
 
 Unmet rows
 ~~~~~~~~~~
 
-model_agreement is missed at tt (1.34 LSB) and ss_cold (1.29 LSB) and met at ff_hot (0.99 LSB), after three recorded attempts. Each miss is one code whose last decisions lie within 0.5 mV of the comparator's trip, at a d2 step, which is 1.33 LSB wide in the extracted array. The model has no comparator kickback and no voltage dependence of the top-plate parasitics. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after about 4 x 10^5 conversions of a -1 dBFS sine.
+Every row of the specification is met. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (the model bench's long record, for the seed at the 95th percentile of each corner).
 
-With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 57.7 dB at tt, 57.9 dB at ss_cold and 57.4 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit e790086, whose model is that of 86224fb).
+The model is compared with the transistors at the eight DC inputs with its parameters from block runs of the front end and of the comparator on the same run's models and cells, and every raw code agrees at every corner. The dc bench runs at a reltol of 1e-4 for it, because at ngspice's default the comparator in the converter decided against the sign of its own top plates up to 0.57 mV from balance.
+
+With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 58.0 dB at tt, 58.2 dB at ss_cold and 57.9 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit c6a2076, whose model bench is that of a0b9305).
 
 Plots
 -----

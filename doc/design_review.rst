@@ -153,12 +153,12 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The model's front-end gain, offset and step scale were fitted to the top plates of the converter run that model_agreement compares it with.
      - Serious
      - The dc post-processing runs two block decks on the run's own models and cells: ``front_end`` (input switches, sampling drivers and their sequence, reference drivers, top switch, both extracted arrays and the comparator as a load, driven by sources with the converter's timing, at the eight dc inputs) for gain, offset and step scale, and ``comparator_trip`` (the comparator clocked at 16 MHz with its enable, from capacitive sources of the top plates' size at VCM) for the trip after kept and cleared decisions. Nothing in the model comes from the converter run.
-     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). STATE_V2
+     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). Met at every corner (0 LSB at tt, ss_cold and ff_hot in the clean-clone run at commit a0b9305), with the dc deck at reltol 1e-4.
    * - V3
      - The 2.05 um bridge put 31.44 to 31.63 LSB under d5, so d10's systematic jump sat near -0.57 LSB, and with unit mismatch about one array in twenty fell outside the estimator's reach of NBW / 2 = 1 LSB.
      - Moderate
      - A 2.01 x 2.02 um bridge and a fixed drawn coupling between lsb and top, which holds the coverage within 0.1 LSB over the cap corners.
-     - Row ``lsb_array_coverage`` at every corner (31.08, 31.12 and 31.03 LSB, met, within the plan's 31.0 to 31.2). The model bench prints the largest true jump of d7 to d10 over its 100 seeds beside NBW / 2 (``largest_true_jump_lsb``, STATE_V3).
+     - Row ``lsb_array_coverage`` at every corner (31.08, 31.12 and 31.03 LSB, met, within the plan's 31.0 to 31.2). The model bench prints the largest true jump of d7 to d10 over its 100 seeds beside NBW / 2 (``largest_true_jump_lsb``, 0.749, 0.771 and 0.779 LSB at tt, ss_cold and ff_hot against 1 LSB).
    * - V4
      - The model bench's long record (2^22 conversions, 65537 cycles) was one cycle from a sixty-fourth of the sample rate, and 65537 cycles nearly repeat against the LFSR's period, which biased the learned d9 step of a mismatch-free array by about 0.24 LSB.
      - Minor
