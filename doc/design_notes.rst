@@ -290,5 +290,14 @@ Hold-step accuracy
 Stale logic library
    After the sequencer's ports changed, converter benches run from a checkout whose d_cosim library had been built before the change gave codes that did not rise with the input, because ``signoff sim`` does not rebuild the library. ``make dc`` and ``make check`` build it first, and a bench run by hand must follow ``make cosim``.
 
+Negative entries of compose
+   The first front-end deck listed its input fractions with ``compose ... values`` and gave six inputs in place of nine, because compose read a minus sign after a space as a subtraction. Each negative entry is in brackets now.
+
+Readings against their sentinel
+   The front-end deck starts every reading at 99 V, because a failed meas keeps its old value. Its first check against twice half the supply also flagged a latch output of 1.80001 V as missing. Readings are tested against 50 V now.
+
+First point of the trip deck
+   The sign pulse of the comparator_trip deck first gave the opening point a positive previous trial, where the series expects a negative one, and the check of the previous decision failed. The pulse starts one point later now.
+
 Control-language traps
    ``vector(n)`` holds 0 to n-1, not zeros, which added the frame number to every decision word, and ``<`` inside ``if`` and ``while`` is read as a redirection. The benches use ``vector(n) * 0`` and ``lt``.

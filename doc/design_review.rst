@@ -52,8 +52,8 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
    * - R8
      - The model had no front-end gain, so model agreement was out of reach.
      - Serious
-     - The model takes its gain and offset from a block run at each corner.
-     - dc bench prints ``front_end_gain`` and, from the top plates, the gain and offset that the model uses (``model_gain``, ``model_offset_lsb``) at every corner. Row ``model_agreement`` is open after three recorded attempts (1.29 to 1.34 LSB at tt and ss_cold), see *Design notes*.
+     - The model takes its gain, offset and step scale from the ``front_end`` block deck (input switches, sampling drivers, reference drivers, top switch, both extracted arrays and the comparator as a load, driven with the converter's timing at the eight dc inputs), which the dc post-processing runs on the run's own models and cells, and nothing from the converter run (V2).
+     - dc bench prints ``front_end_gain`` and the gain, offset and step scale that the model uses (``model_gain``, ``model_offset_lsb``, ``model_step_scale``) at every corner. Row ``model_agreement`` met at every corner (0 LSB in the clean-clone run at commit a0b9305), see *Design notes*.
    * - R9
      - The CPU budget left out mismatch samples and fault reruns.
      - Serious
