@@ -47,7 +47,7 @@ xadc vinp vinn vref vdda vddd 0 clk rst_n pd valid
 + v(xadc.xcore.top_p) v(xadc.xcore.top_n) v(xadc.xcore.lsb_p) v(xadc.xcore.lsb_n)
 * At the default reltol of 1e-3 a decision up to 0.57 mV from balance came out against the sign of
 * the top plates, so the model and the transistors parted on the solver, not on the circuit.
-.option reltol=1e-4
+.option reltol=2e-4
 .tran 0.1n 13.25u 0 1n
 
 .control

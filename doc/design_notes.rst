@@ -260,7 +260,7 @@ Model against transistors at the dc inputs
 
    Each miss is one code whose last decisions sit within 0.5 mV of the comparator's trip. In the extracted array d2 weighs 4.33 LSB, so its steps are 1.33 LSB wide and one such decision costs more than 1 LSB. The top-plate difference before each comparison, read from the run, differs from the model's by up to 0.5 mV within a conversion, and the comparator in place trips between 0.07 and 0.39 mV at ff_hot, where its block run reads 0.90 mV. The model had no kickback and no voltage dependence of the top-plate parasitics, and those were the next candidates then.
 
-   5. The model from block runs alone (``front_end`` and ``comparator_trip`` decks on the run's models and cells, see *Calibration and model*), on the redrawn array. At ngspice's default reltol of 1e-3 this gave 0, 1.0015 and 0.998 LSB at tt, ss_cold and ff_hot. The residue after the last decision, read from the transistors and computed by the model, agreed within 0.07 mV in every frame that decided alike. The raw code less that residue, against the model's unquantised value, parted by 0.015 to 0.073 LSB. Every miss was a transistor decision against the sign of its own top plates: at ss_cold d0 cleared at -0.281 mV and d1 cleared at -0.378 mV, and at ff_hot d1 kept at +0.357 mV and cleared at -0.569 mV. On the first array the tt miss was d2 kept at +0.434 mV. Copies of the same decks at reltol 1e-4 decided each of these with its sign, their raw codes equalled the model's in every frame at all three corners, and the top-plate readings moved by less than 13 uV. The comparator's regeneration needs the tighter tolerance, not the model a new term. The dc deck runs at reltol 1e-4 now, which costs about half as much again (5.6 against 3.6 minutes at tt). The same tolerance in the comparator_trip deck (1e-5 there) removed 15 changes of decision in one series of steps, after which no dependence on the previous decision was left within one 0.05 mV step.
+   5. The model from block runs alone (``front_end`` and ``comparator_trip`` decks on the run's models and cells, see *Calibration and model*), on the redrawn array. At ngspice's default reltol of 1e-3 this gave 0, 1.0015 and 0.998 LSB at tt, ss_cold and ff_hot. The residue after the last decision, read from the transistors and computed by the model, agreed within 0.07 mV in every frame that decided alike. The raw code less that residue, against the model's unquantised value, parted by 0.015 to 0.073 LSB. Every miss was a transistor decision against the sign of its own top plates: at ss_cold d0 cleared at -0.281 mV and d1 cleared at -0.378 mV, and at ff_hot d1 kept at +0.357 mV and cleared at -0.569 mV. On the first array the tt miss was d2 kept at +0.434 mV. Copies of the same decks at reltol 1e-4 decided each of these with its sign, their raw codes equalled the model's in every frame at all three corners, and the top-plate readings moved by less than 13 uV. The comparator's regeneration needs the tighter tolerance, not the model a new term. The dc deck ran at reltol 1e-4 in the clean-clone runs at commits a0b9305 and e2f5ccc, which cost about half as much again (5.6 against 3.6 minutes at tt), and the whole run came to 140.6 to 152.2 CPU-minutes in three runs against the aim of 150. It runs at 2e-4 now, which gave the same raw codes as 1e-4 in every frame at the three corners (``signoff sim`` of a copy of the deck). A tighter tolerance in the comparator_trip deck removed 15 changes of decision in one series of steps, after which no dependence on the previous decision was left within one 0.05 mV step. That deck runs at 1e-4, which gave the trips of 1e-5 within one 0.05 mV step at the three corners in 40% less time.
    Gain and offset taken at the first comparison carry the voltage dependence of the top-plate parasitics and miss the curvature of the sampling (0.45 mV at ss_cold), so the front end is read near balance, as at the last decisions.
 
 Logic in ngspice

@@ -153,7 +153,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The model's front-end gain, offset and step scale were fitted to the top plates of the converter run that model_agreement compares it with.
      - Serious
      - The dc post-processing runs two block decks on the run's own models and cells: ``front_end`` (input switches, sampling drivers and their sequence, reference drivers, top switch, both extracted arrays and the comparator as a load, driven by sources with the converter's timing, at the eight dc inputs) for gain, offset and step scale, and ``comparator_trip`` (the comparator clocked at 16 MHz with its enable, from capacitive sources of the top plates' size at VCM) for the trip after kept and cleared decisions. Nothing in the model comes from the converter run.
-     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). Met at every corner (0 LSB at tt, ss_cold and ff_hot in the clean-clone runs at commits a0b9305 and e2f5ccc), with the dc deck at reltol 1e-4. The residue-corrected difference is 0.019, 0.032 and 0.018 LSB, and the residues after the last decision agree within 0.07 mV.
+     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). Met at every corner (0 LSB at tt, ss_cold and ff_hot in the clean-clone runs at commits a0b9305 and e2f5ccc), with the dc deck at a reltol of 1e-4 in those runs and 2e-4 since. The residue-corrected difference is 0.019, 0.032 and 0.018 LSB, and the residues after the last decision agree within 0.07 mV.
    * - V3
      - The 2.05 um bridge put 31.44 to 31.63 LSB under d5, so d10's systematic jump sat near -0.57 LSB, and with unit mismatch about one array in twenty fell outside the estimator's reach of NBW / 2 = 1 LSB.
      - Moderate

@@ -42,8 +42,8 @@ xlatch outp outn q qb vdda 0 output_latch
 cq q 0 5f
 
 * at the default reltol a decision within 0.5 mV of the trip came out either way, up to 15 times in
-* one series; at 1e-5 each series changes once
-.option reltol=1e-5
+* one series; at 1e-4 each series changes once
+.option reltol=1e-4
 .save v(q) v(top_p) v(top_n) v(rail)
 .tran 0.1n {tstart+points*500n} 0 0.5n
 

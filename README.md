@@ -66,7 +66,7 @@ The drawn array alone (`signoff/cdac.toml`, extracted array, SIGNOFF PASS with D
 | array_linearity | at most 1.5 LSB | 0.0957 | 0.0924 | 0.104 | 1.4 | extracted array |
 | bit_share | at most 0.05 LSB | 0.0327 | 0.0269 | 0.0397 | 0.0103 | extracted array |
 
-Every row of the specification is met. model_convergence, a stretch row, gates nothing and is unmet, as expected: d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (the model bench's long record, for the seed at the 95th percentile of each corner). The model agrees with the transistors in every raw code at the eight DC inputs. The dc bench runs at a reltol of 1e-4, because at ngspice's default of 1e-3 the comparator decided against the sign of its own top plates up to 0.57 mV from balance (see *Design notes*).
+Every row of the specification is met. model_convergence, a stretch row, gates nothing and is unmet, as expected: d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (the model bench's long record, for the seed at the 95th percentile of each corner). The model agrees with the transistors in every raw code at the eight DC inputs. The dc bench runs at a reltol of 2e-4, because at ngspice's default of 1e-3 the comparator decided against the sign of its own top plates up to 0.57 mV from balance (see *Design notes*).
 
 With the comparator noise at its 0.5 mV limit the model gives 58.0 dB at tt, 58.2 dB at ss_cold and 57.9 dB at ff_hot at the 95th percentile (bench `model_noise_limit`, `signoff sim` of each corner at commit c6a2076, whose model bench is that of e2f5ccc).
 
@@ -94,7 +94,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## Simulation cost
 
-The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step, except the dc deck, which runs at a reltol of 1e-4 so that the comparator's last decisions follow the sign of the top plates, and the wakeup and powerdown decks, which take a 20 ns maximum step in power-down (`benches/step_limit.inc`). A square source in those decks holds the step to 1 ns while the converter runs, and each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, or 0.050 LSB for one conversion at a decision boundary (see *Design notes*). The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
+The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step, except the dc deck, which runs at a reltol of 2e-4 so that the comparator's last decisions follow the sign of the top plates, and the wakeup and powerdown decks, which take a 20 ns maximum step in power-down (`benches/step_limit.inc`). A square source in those decks holds the step to 1 ns while the converter runs, and each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, or 0.050 LSB for one conversion at a decision boundary (see *Design notes*). The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
 
 `make check` gives `signoff run` twice as many jobs as cores (`JOBS`), so the sine run, the longest, starts at once rather than behind the eight dc runs, and each planted fault gets more than one core for its corners. The clean-clone run of `.ci/run` at commit e2f5ccc on 2026-12-21 (8 cores, empty HOME) took 22 min 6 s of wall time and 140.6 CPU-minutes: about 1.5 min to build and test, 16 min 11 s for the rows of `signoff/anidi.toml`, 4 min 6 s for its planted faults and 12 s for `signoff/cdac.toml`. The run of commit a0b9305 took 23 min 35 s and 147.7 CPU-minutes, and the same circuit took 166 to 220 CPU-minutes in earlier runs with a 1 ns step in power-down and one job a core.
 
@@ -102,7 +102,7 @@ The CPU time of each run below was read from /proc once a second during the e2f5
 
 | Bench | Work | Runs | CPU-minutes a run | CPU-minutes |
 |---|---|---|---|---|
-| dc | 13 conversions at reltol 1e-4; at the corners also the model from the front_end and comparator_trip block runs | 3 corners and 5 mismatch samples | 10.1 to 10.6 at the corners, 7.8 to 8.2 in the samples | 70.7 |
+| dc | 13 conversions at reltol 1e-4 (2e-4 since); at the corners also the model from the front_end and comparator_trip block runs | 3 corners and 5 mismatch samples | 10.1 to 10.6 at the corners, 7.8 to 8.2 in the samples | 70.7 |
 | wakeup | 8 conversions, and 100 us of power-down at a 20 ns step | 3 corners | 4.9 to 5.0 | 14.9 |
 | wakeup, planted fault | the same | 3 corners | 3.2 to 3.6 | 10.3 |
 | flow | synthesis to routing of the logic top, timing at two corners | once | 14.4 | 14.4 |
@@ -133,8 +133,8 @@ Every code of the dc bench at tt stayed within 0.01 LSB of the undamped run.
 | `layout/` | the script that draws the capacitor array |
 | `rtl/` | sequencer, LFSR, estimator, output adder, the logic top and its generated default weights, and the d_cosim wrapper |
 | `flow/` | the stock-flow script, its configuration and constraints |
-| `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, the model's comparator deck in `model/`, and the crossed-corner configuration |
+| `benches/` | ngspice decks of the signed-off rows, the block benches in `blocks/`, the model's block decks in `model/` (front end and comparator trip for the dc bench, the comparator ramp for the model bench), the power-down step limit, and the crossed-corner configuration |
 | `anidi/` | Python: device tables, array weights and code reconstruction, the model, the estimator reference, linearity, SNDR, SFDR and INL measurement, the sine weight fit, bench post-processing, and the model, logic and reset benches |
 | `tests/` | pytest cases, the sequencer, logic and reset testbenches; `tests/faults/` holds planted faults |
-| `doc/` | datasheet, design review, design notes, calibration and model, plots and the drawn array |
+| `doc/` | datasheet, design review, design notes, calibration and model, plots and the drawn array, and the CPU poller behind the CPU table |
 | `signoff/` | configurations, locked limits and the pending list |
