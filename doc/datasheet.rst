@@ -109,7 +109,7 @@ The drawn array alone is judged by ``signoff/cdac.toml`` on its extracted netlis
 
 .. include:: array_electrical.rst
 
-The figures come from the clean-clone run of ``.ci/run`` at commit e2f5ccc on 2026-12-21, except the noise-limit figures below.
+The figures come from the clean-clone run of ``.ci/run`` at commit c039334 on 2026-12-21, except the noise-limit figures below.
 
 Unmet rows
 ~~~~~~~~~~
@@ -118,7 +118,7 @@ Every row of the specification is met. model_convergence, a stretch row, is unme
 
 The model is compared with the transistors at the eight DC inputs with its parameters from block runs of the front end and of the comparator on the same run's models and cells, and every raw code agrees at every corner. The dc bench runs at a reltol of 2e-4 for it, because at ngspice's default the comparator in the converter decided against the sign of its own top plates up to 0.57 mV from balance.
 
-With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 58.0 dB at tt, 58.2 dB at ss_cold and 57.9 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit c6a2076, whose model bench is that of e2f5ccc).
+With the comparator noise at its 0.5 mV limit in place of the simulated figure, the model gives 58.0 dB at tt, 58.2 dB at ss_cold and 57.9 dB at ff_hot at the 95th percentile (bench ``model_noise_limit``, ``signoff sim`` of each corner at commit c6a2076, whose model bench is that of c039334).
 
 Plots
 -----

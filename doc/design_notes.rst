@@ -158,7 +158,7 @@ Vectors of unequal length in one write
    The first reader wrote the eleven comparisons of each frame with ``wr_singlescale`` set beside the one-per-frame columns, and ngspice stopped with "Option 'singlescale' not possible". The comparisons go to their own plot and file now (``comparisons.txt``).
 
 Planted faults on one core each
-   The clean-clone run at commit 86224fb took 49 min 13 s of wall time, of which 27 min went to the planted faults and 20 min to the rows. signoff shares the cores out evenly among the faults, so with five faults each runs on one core, and the wakeup fault's three corners (about 9 min each) ran one after another while the other faults were done within 5 min. A run of commit 5a80a33, whose change is in documents alone, took 52 min 59 s with 33 min of faults and equal figures, so the wall time meets neither 50 minutes reliably nor the 45 minutes set before the model, logic and flow came in. No change was made for it then. ``make check`` now gives ``signoff run`` twice as many jobs as cores, so each of the five faults gets three of the sixteen and the wakeup fault's corners run side by side, and the sine run starts at once instead of behind the eight dc runs. With the 20 ns step in power-down, the clean-clone run at commit a0b9305 took 16 min 50 s for the rows and 4 min 51 s for the faults.
+   The clean-clone run at commit 86224fb took 49 min 13 s of wall time, of which 27 min went to the planted faults and 20 min to the rows. signoff shares the cores out evenly among the faults, so with five faults each runs on one core, and the wakeup fault's three corners (about 9 min each) ran one after another while the other faults were done within 5 min. A run of commit 5a80a33, whose change is in documents alone, took 52 min 59 s with 33 min of faults and equal figures, so the wall time meets neither 50 minutes reliably nor the 45 minutes set before the model, logic and flow came in. No change was made for it then. ``make check`` now gives ``signoff run`` twice as many jobs as cores, so each of the five faults gets three of the sixteen and the wakeup fault's corners run side by side, and the sine run starts at once instead of behind the eight dc runs. With the 20 ns step in power-down, the clean-clone run at commit c039334 took 13 min 46 s for the rows and 3 min 34 s for the faults.
 
 Wake-up against its 0.5 LSB aim
 -------------------------------

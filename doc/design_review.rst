@@ -38,7 +38,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
      - Serious
      - DOUT with two fractional bits, leaky updates, the model prints SNDR before and after calibration.
-     - The model bench prints the uncalibrated SNDR beside the calibrated one at every corner, and the project's row ``calibration_loss`` holds the largest drop of any seed within 0.5 dB. Bench ``model_noise_limit`` runs the model with 0.5 mV of comparator noise (58.0, 58.2 and 57.9 dB at tt, ss_cold and ff_hot, README). Windows close at N1 = 2^8 because 2^6 lost up to 0.61 dB (*Calibration and model*). Met (largest loss 0.09 dB at commit e2f5ccc).
+     - The model bench prints the uncalibrated SNDR beside the calibrated one at every corner, and the project's row ``calibration_loss`` holds the largest drop of any seed within 0.5 dB. Bench ``model_noise_limit`` runs the model with 0.5 mV of comparator noise (58.0, 58.2 and 57.9 dB at tt, ss_cold and ff_hot, README). Windows close at N1 = 2^8 because 2^6 lost up to 0.61 dB (*Calibration and model*). Met (largest loss 0.09 dB at commit c039334).
    * - R6
      - Moving the bottom plates to VSS at power-down entry pushed a floating top plate to -0.56 V.
      - Serious
@@ -53,12 +53,12 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The model had no front-end gain, so model agreement was out of reach.
      - Serious
      - The model takes its gain, offset and step scale from the ``front_end`` block deck (input switches, sampling drivers, reference drivers, top switch, both extracted arrays and the comparator as a load, driven with the converter's timing at the eight dc inputs), which the dc post-processing runs on the run's own models and cells, and nothing from the converter run (V2).
-     - dc bench prints ``front_end_gain`` and the gain, offset and step scale that the model uses (``model_gain``, ``model_offset_lsb``, ``model_step_scale``) at every corner. Row ``model_agreement`` met at every corner (0 LSB in the clean-clone run at commit e2f5ccc), see *Design notes*.
+     - dc bench prints ``front_end_gain`` and the gain, offset and step scale that the model uses (``model_gain``, ``model_offset_lsb``, ``model_step_scale``) at every corner. Row ``model_agreement`` met at every corner (0 LSB in the clean-clone run at commit c039334), see *Design notes*.
    * - R9
      - The CPU budget left out mismatch samples and fault reruns.
      - Serious
      - One conversion was measured first, and benches hold the fewest conversions that their figures need.
-     - The README's CPU table names each bench with its conversions and minutes. The clean-clone run at commit e2f5ccc took 22 min 6 s and 140.6 CPU-minutes on 8 cores, within the specification's 30 minutes (see V5). Met.
+     - The README's CPU table names each bench with its conversions and minutes. The clean-clone run at commit c039334 took 19 min 7 s and 113.8 CPU-minutes on 8 cores, within the specification's 30 minutes (see V5). Met.
    * - R10
      - The convergence stretch row cannot be met for d10 with a -1 dBFS sine.
      - Minor
@@ -88,7 +88,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - ``numpy.percentile(sndr, 95)`` reads the high tail, so 94 seeds at 54 dB and 6 at 57 dB would pass the SNDR row.
      - Serious
      - The figure is the largest SNDR that 95 of 100 seeds reach (``anidi.measure.reached_by``).
-     - pytest with that unequal set in both orders. Row ``model_sndr`` uses it at every corner. Met (59.0 dB at ff_hot, the lowest, at commit e2f5ccc).
+     - pytest with that unequal set in both orders. Row ``model_sndr`` uses it at every corner. Met (59.0 dB at ff_hot, the lowest, at commit c039334).
    * - S2
      - A steady input a quarter LSB above a transition passes the single flatness bin with Delta = 0 and erases a learned weight.
      - Serious
@@ -113,7 +113,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - A power-down that empties the bootstrap capacitor, which the plan expected the wakeup bench to catch.
      - Minor
      - None needed. The capacitor recharges within 3 ns of hold, and release leaves two periods of hold before the first track, so the first code does not move. The same slip draws 342 uA in power-down at ff_hot.
-     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.36 to 0.37 LSB at the three corners, the same as without the fault, extracted array, in the fault run of the clean-clone run at commit e2f5ccc). Against powerdown_current it is caught in ``signoff run``.
+     - Planted fault ``tests/faults/bootstrap_discharge.patch``. Against wakeup it is a listed miss (0.36 to 0.37 LSB at the three corners, the same as without the fault, extracted array, in the fault run of the clean-clone run at commit c039334). Against powerdown_current it is caught in ``signoff run``.
    * - D3
      - With the switches open in reset, the reset load of the array pushed the floating lsb_n and top_p to -0.4 V until the first track.
      - Minor
@@ -153,7 +153,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - The model's front-end gain, offset and step scale were fitted to the top plates of the converter run that model_agreement compares it with.
      - Serious
      - The dc post-processing runs two block decks on the run's own models and cells: ``front_end`` (input switches, sampling drivers and their sequence, reference drivers, top switch, both extracted arrays and the comparator as a load, driven by sources with the converter's timing, at the eight dc inputs) for gain, offset and step scale, and ``comparator_trip`` (the comparator clocked at 16 MHz with its enable, from capacitive sources of the top plates' size at VCM) for the trip after kept and cleared decisions. Nothing in the model comes from the converter run.
-     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). Met at every corner (0 LSB at tt, ss_cold and ff_hot in the clean-clone runs at commits a0b9305 and e2f5ccc), with the dc deck at a reltol of 1e-4 in those runs and 2e-4 since. The residue-corrected difference is 0.019, 0.032 and 0.018 LSB, and the residues after the last decision agree within 0.07 mV.
+     - Row ``model_agreement`` at every corner, with the residue comparison printed beside it (see *Design notes*). Met at every corner (0 LSB at tt, ss_cold and ff_hot in the clean-clone runs at commits a0b9305 and e2f5ccc with the dc deck at a reltol of 1e-4, and at c039334 with 2e-4). The residue-corrected difference is 0.019, 0.032 and 0.018 LSB, and the residues after the last decision agree within 0.07 mV.
    * - V3
      - The 2.05 um bridge put 31.44 to 31.63 LSB under d5, so d10's systematic jump sat near -0.57 LSB, and with unit mismatch about one array in twenty fell outside the estimator's reach of NBW / 2 = 1 LSB.
      - Moderate
@@ -168,7 +168,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - CI took 49 to 53 minutes against the specification's 30, because two thirds of the wakeup bench and of its planted fault was 100 us of power-down at a 1 ns maximum step, and the five planted faults shared the cores one each.
      - Minor
      - The wakeup and powerdown decks take a 20 ns maximum step in power-down and hold 1 ns while the converter runs. Each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, except one conversion at a decision boundary (0.050 LSB), see *Design notes*. ``signoff run`` is given twice the cores, so the sine run starts at once and each fault gets more than one core.
-     - The README's CPU table and the wall time of the clean-clone run. Met: 22 min 6 s and 140.6 CPU-minutes at commit e2f5ccc on 8 cores, against 30 minutes and 150 CPU-minutes.
+     - The README's CPU table and the wall time of the clean-clone run. Met: 19 min 7 s and 113.8 CPU-minutes at commit c039334 on 8 cores, against 30 minutes and 150 CPU-minutes. With the dc deck at a reltol of 1e-4, three runs took 22 to 24 minutes and 140.6 to 152.2 CPU-minutes, so the deck runs at 2e-4, which gives the same raw codes.
    * - V6
      - ``settled_at`` counted a calibrated bit that never closed a window as settled when its start lay within 0.25 LSB of the truth, so convergence could read early.
      - Minor
