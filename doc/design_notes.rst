@@ -299,5 +299,8 @@ Readings against their sentinel
 First point of the trip deck
    The sign pulse of the comparator_trip deck first gave the opening point a positive previous trial, where the series expects a negative one, and the check of the previous decision failed. The pulse starts one point later now.
 
+Trip of a pair far off balance
+   The model bench first took its trip from the new comparator_trip deck as well. That deck steps within 0.5 mV of balance and fails when a series does not cross, so under the planted comparator slips, which trip hundreds of millivolts off balance, the model bench would have stopped instead of reporting a low SNDR, and a crash is no catch. It also needed top_switch, which the model bench does not list. The model bench keeps the 4 mV a period ramp (``benches/model/comparator_ramp.sp``), and only the dc bench uses the fine deck.
+
 Control-language traps
    ``vector(n)`` holds 0 to n-1, not zeros, which added the frame number to every decision word, and ``<`` inside ``if`` and ``while`` is read as a redirection. The benches use ``vector(n) * 0`` and ``lt``.
