@@ -96,7 +96,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step, except the dc deck, which runs at a reltol of 2e-4 so that the comparator's last decisions follow the sign of the top plates, and the wakeup and powerdown decks, which take a 20 ns maximum step in power-down (`benches/step_limit.inc`). A square source in those decks holds the step to 1 ns while the converter runs, and each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, or 0.050 LSB for one conversion at a decision boundary (see *Design notes*). The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
 
-`make check` gives `signoff run` twice as many jobs as cores (`JOBS`), so the sine run, the longest, starts at once rather than behind the eight dc runs, and each planted fault gets more than one core for its corners. The clean-clone run of `.ci/run` at commit c039334 on 2026-12-21 (8 cores, empty HOME) took 19 min 7 s of wall time and 113.8 CPU-minutes: about 1.5 min to build and test, 13 min 46 s for the rows of `signoff/anidi.toml`, 3 min 34 s for its planted faults and 12 s for `signoff/cdac.toml`. Three runs before it, with the dc deck at a reltol of 1e-4 and the comparator trip deck at 1e-5, took 22 min 6 s to 23 min 52 s and 140.6 to 152.2 CPU-minutes, and two of them, of the same circuit and benches, differed by 8% in CPU time on this machine. Earlier runs with a 1 ns step in power-down and one job a core took 49 to 69 minutes and 166 to 220 CPU-minutes.
+`make check` gives `signoff run` twice as many jobs as cores (`JOBS`), so the sine run, the longest, starts at once rather than behind the eight dc runs, and each planted fault gets more than one core for its corners. The clean-clone run of `.ci/run` at commit c039334 on 2026-12-21 (8 cores, empty HOME) took 19 min 7 s of wall time and 113.8 CPU-minutes: about 1.5 min to build and test, 13 min 46 s for the rows of `signoff/anidi.toml`, 3 min 34 s for its planted faults and 12 s for `signoff/cdac.toml`. A run of commit 8bbc49f, whose change is in documents alone, gave equal figures in 21 min 45 s and 129.4 CPU-minutes. Three runs before them, with the dc deck at a reltol of 1e-4 and the comparator trip deck at 1e-5, took 22 min 6 s to 23 min 52 s and 140.6 to 152.2 CPU-minutes, and two of them, of the same circuit and benches, differed by 8% in CPU time on this machine. Earlier runs with a 1 ns step in power-down and one job a core took 49 to 69 minutes and 166 to 220 CPU-minutes.
 
 The CPU time of each run below was read from /proc once a second during the c039334 run (`doc/cpu_by_run.py`), which found 107.7 of the 113.8 CPU-minutes. The rest is processes that lived less than a second, and the poller itself. Each ngspice run is single-threaded, and the flow uses two threads. With sixteen jobs on eight cores every run shares its core, so the CPU time of a run is well under its wall time.
 
