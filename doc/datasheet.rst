@@ -91,7 +91,7 @@ Calibration
 
 The estimator runs in the background on every conversion while CAL_EN is high and never stalls the converter. It starts from the weights of the extracted array and learns the step at each transition of d10, d9, d8 and d7 from histograms in bins of 2 LSB, counted until 256 codes fall in the reference bin. A window whose input density is not flat across the bins, or whose counter saturates, is discarded, so a DC input or a few multiplexed DC channels leave the weights where they are. An accepted window moves a step by one eighth of its error, clamped to 1 LSB. The rules are given in *Calibration and model*.
 
-With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs 357,000 to 372,000 conversions for its first, so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB.
+With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs 357,000 to 372,000 conversions for its first (model, long record of the model bench in the clean-clone run at commit c039334), so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB (model, a case of ``tests/test_calibration.py``).
 
 Power-down and wake-up
 ----------------------
@@ -114,7 +114,7 @@ The figures come from the clean-clone run of ``.ci/run`` at commit c039334 on 20
 Unmet rows
 ~~~~~~~~~~
 
-Every row of the specification is met. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (the model bench's long record, for the seed at the 95th percentile of each corner).
+Every row of the specification is met. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (model, the model bench's long record for the seed at the 95th percentile of each corner, clean-clone run at commit c039334).
 
 The model is compared with the transistors at the eight DC inputs with its parameters from block runs of the front end and of the comparator on the same run's models and cells, and every raw code agrees at every corner. The dc bench runs at a reltol of 2e-4 for it, because at ngspice's default the comparator in the converter decided against the sign of its own top plates up to 0.57 mV from balance.
 

@@ -66,7 +66,7 @@ The drawn array alone (`signoff/cdac.toml`, extracted array, SIGNOFF PASS with D
 | array_linearity | at most 1.5 LSB | 0.0957 | 0.0924 | 0.104 | 1.4 | extracted array |
 | bit_share | at most 0.05 LSB | 0.0327 | 0.0269 | 0.0397 | 0.0103 | extracted array |
 
-Every row of the specification is met. model_convergence, a stretch row, gates nothing and is unmet, as expected: d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (the model bench's long record, for the seed at the 95th percentile of each corner). The model agrees with the transistors in every raw code at the eight DC inputs. The dc bench runs at a reltol of 2e-4, because at ngspice's default of 1e-3 the comparator decided against the sign of its own top plates up to 0.57 mV from balance (see *Design notes*).
+Every row of the specification is met. model_convergence, a stretch row, gates nothing and is unmet, as expected: d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (model, the model bench's long record for the seed at the 95th percentile of each corner, clean-clone run at commit c039334). The model agrees with the transistors in every raw code at the eight DC inputs. The dc bench runs at a reltol of 2e-4, because at ngspice's default of 1e-3 the comparator decided against the sign of its own top plates up to 0.57 mV from balance (see *Design notes*).
 
 With the comparator noise at its 0.5 mV limit the model gives 58.0 dB at tt, 58.2 dB at ss_cold and 57.9 dB at ff_hot at the 95th percentile (bench `model_noise_limit`, `signoff sim` of each corner at commit c6a2076, whose model bench is that of c039334).
 
@@ -94,7 +94,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## Simulation cost
 
-The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step, except the dc deck, which runs at a reltol of 2e-4 so that the comparator's last decisions follow the sign of the top plates, and the wakeup and powerdown decks, which take a 20 ns maximum step in power-down (`benches/step_limit.inc`). A square source in those decks holds the step to 1 ns while the converter runs, and each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, or 0.050 LSB for one conversion at a decision boundary (see *Design notes*). The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
+The benches hold the fewest conversions that their figures need: 13 for the DC inputs, 33 for the sine burst (one warm-up), 8 around the 100 us power-down, and 5 for power. They use ngspice's default tolerances with a 1 ns maximum step, except the dc deck, which runs at a reltol of 2e-4 so that the comparator's last decisions follow the sign of the top plates, and the wakeup and powerdown decks, which take a 20 ns maximum step in power-down (`benches/step_limit.inc`). A square source in those decks holds the step to 1 ns while the converter runs, and each conversion's raw code less its top-plate residue agrees with the 1 ns deck within 0.0043 LSB, or 0.050 LSB for one conversion at a decision boundary (transistors with the redrawn extracted array, `signoff sim` of both decks at each corner, see *Design notes*). The model runs 100 seeds of 2^18 conversions at each corner in about a minute, because each seed is one vectorised record.
 
 `make check` gives `signoff run` twice as many jobs as cores (`JOBS`), so the sine run, the longest, starts at once rather than behind the eight dc runs, and each planted fault gets more than one core for its corners. The clean-clone run of `.ci/run` at commit c039334 on 2026-12-21 (8 cores, empty HOME) took 19 min 7 s of wall time and 113.8 CPU-minutes: about 1.5 min to build and test, 13 min 46 s for the rows of `signoff/anidi.toml`, 3 min 34 s for its planted faults and 12 s for `signoff/cdac.toml`. A run of commit 8bbc49f, whose change is in documents alone, gave equal figures in 21 min 45 s and 129.4 CPU-minutes. Three runs before them, with the dc deck at a reltol of 1e-4 and the comparator trip deck at 1e-5, took 22 min 6 s to 23 min 52 s and 140.6 to 152.2 CPU-minutes, and two of them, of the same circuit and benches, differed by 8% in CPU time on this machine. Earlier runs with a 1 ns step in power-down and one job a core took 49 to 69 minutes and 166 to 220 CPU-minutes.
 
