@@ -116,7 +116,7 @@ def sine_stream(records=SINE_RECORDS):
 
 def dc_stream(length=DC_CONVERSIONS):
     """A sine to learn on, then DC inputs at and near one transition of each bit, then
-    channels multiplexed in turn: the four transitions, and fine staircases about three of them."""
+    channels multiplexed in turn: the four transitions, and fine staircases about each of them."""
     stream = Stream("dc", ["dc_sine", "dc", "multiplexed_dc"])
     stream.add("dc_sine", model.sine_fraction(model.RECORD, model.CYCLES))
     for code in TRANSITIONS.values():

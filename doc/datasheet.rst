@@ -89,9 +89,9 @@ DOUT is the sum of the raw decisions times the learned weights, less the dither 
 Calibration
 -----------
 
-The estimator runs in the background on every conversion while CAL_EN is high and never stalls the converter. It starts from the weights of the extracted array and learns the step at each transition of d10, d9, d8 and d7 from histograms in bins of 2 LSB, counted until 256 codes fall in the reference bin. A window whose input density is not flat across the bins, or whose counter saturates, is discarded, so a DC input or a few multiplexed DC channels leave the weights where they are. An accepted window moves a step by one eighth of its error, clamped to 1 LSB. The rules are given in *Calibration and model*.
+The estimator runs in the background on every conversion while CAL_EN is high and never stalls the converter. It starts from the weights of the extracted array and learns the step at each transition of d10, d9, d8 and d7 from histograms in bins of 2 LSB, counted until 256 codes fall in the reference bin. A window whose input density is not flat across the bins, or whose counter saturates, is discarded, so a DC input leaves the weights where they are. Two multiplexed DC channels a few LSB apart on either side of a transition of d7 can pass the flatness test. They then move d7's learned step, and with it the weights of d8 to d10 (failing in a model run). Row multiplexed_dc_weight_move takes six sets of channels at and about the four transitions (*Design review*, row R4), none of them such a pair. An accepted window moves a step by one eighth of its error, clamped to 1 LSB. The rules are given in *Calibration and model*.
 
-With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs 357,000 to 372,000 conversions for its first (model, long record of the model bench in the clean-clone run at commit c039334), so the calibrated SNDR after 2^18 conversions is close to the uncalibrated one. The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB (model, a case of ``tests/test_calibration.py``).
+With a -1 dBFS sine, d7 and d8 close windows within 2^18 conversions and d10 needs 357,000 to 372,000 conversions for its first (model, long record of the model bench in the clean-clone run at commit c039334), so, with the learned weights held, the SNDR after 2^18 conversions is close to the uncalibrated one. DOUT itself uses the weights as they move, and each accepted window of d7 also moves the weights of d8 to d10, and with them the gain of DOUT. With CAL_EN high, DOUT's SNDR over the conversions that follow is therefore lower than with CAL_EN low, and its SFDR fails the stretch row (model). The array's mismatch is small (0.24% for each unit), and the uncalibrated SNDR already meets the specification at the 95th percentile. The estimator corrects a weight error that grows later, for example a +0.6 LSB error on d10, within 0.15 LSB when the input dwells near the transition of d10 (model, inputs spread over raw codes 490 to 535, 2^20 conversions, a case of ``tests/test_calibration.py``). Because d10 closes its first window that late under a -1 dBFS sine, the correction takes millions of conversions. With a tone near a multiple of f_s / 65535, the period of the LFSR, the learned steps settle off their truth, and such an error is not learned within 0.15 LSB (failing in a model run).
 
 Power-down and wake-up
 ----------------------
@@ -105,6 +105,8 @@ Every row of the specification and of the project is listed at the three corners
 
 .. include:: electrical.rst
 
+model_sndr, model_sfdr and calibration_loss apply the weights learned by the end of the record to every conversion of it. They describe DOUT with the weights held, not DOUT while CAL_EN is high.
+
 The drawn array alone is judged by ``signoff/cdac.toml`` on its extracted netlist, with DRC, LVS and a planted layout fault. ``bit_share`` holds each of d0 to d6 within 0.05 LSB of its share of its own sub-array.
 
 .. include:: array_electrical.rst
@@ -114,7 +116,7 @@ The figures come from the clean-clone run of ``.ci/run`` at commit c039334 on 20
 Unmet rows
 ~~~~~~~~~~
 
-Every row of the specification is met. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (model, the model bench's long record for the seed at the 95th percentile of each corner, clean-clone run at commit c039334).
+Every row of the specification is met. model_convergence, a stretch row, is unmet as planned, because d10 closes its first window only after 357,000 to 372,000 conversions of a -1 dBFS sine (model, the model bench's long record for the seed at the 95th percentile of each corner, clean-clone run at commit c039334). model_sfdr, a stretch row, is met with the learned weights held and fails on DOUT while CAL_EN is high (model).
 
 The model is compared with the transistors at the eight DC inputs with its parameters from block runs of the front end and of the comparator on the same run's models and cells, and every raw code agrees at every corner. The dc bench runs at a reltol of 2e-4 for it, because at ngspice's default the comparator in the converter decided against the sign of its own top plates up to 0.57 mV from balance.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling, and rows V1 to V6 from the review of the landed converter, which read its netlists, its extracted array and four of its transistor conversions as waveforms. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
+The plan was reviewed against the specification before design (rows R1 to R14), and a second set of cases was later raised from the plan alone (rows S1 to S4). Rows D1 to D4 come from simulation of the converter. Rows B1 to B4 come from the review of the move to bottom-plate sampling, and rows V1 to V6 from the review of the landed converter, which read its netlists, its extracted array and four of its transistor conversions as waveforms. Row M1 comes from model runs of the shipped logic. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it with its state.
 
 Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter benches simulate the extracted array with every other cell from its schematic. The model rows come from the model bench in the same run, at each corner's block parameters. Rows whose part is not built yet are in ``signoff/pending``.
 
@@ -33,7 +33,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - DC inputs near a transition corrupt the histogram estimator.
      - Serious
      - Flatness bins, saturating counters, clamped and leaky updates, three-bit dither. See *Calibration and model*.
-     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met). The logic bench runs DC and multiplexed DC cases on the RTL, started from weights learned on a sine, and rows ``dc_weight_move`` and ``multiplexed_dc_weight_move`` hold the largest move within 0.25 LSB. Met (0 and 0.031 LSB).
+     - pytest cases on the estimator's reference: DC inputs 1.2 LSB below to 1.1 LSB above each calibrated transition, and six multiplexed DC channels at and near the d10 and d9 transitions, move no weight by 0.25 LSB (``tests/test_calibration.py``, met). The logic bench runs DC inputs and six sets of multiplexed DC channels on the RTL, each for 4096 conversions, started from weights learned on a sine. The sets are the four transitions, the same plus 0.25 LSB, eight levels 0.5 LSB apart within 1.75 LSB of the d10 and of the d7 transition, and 33 levels 0.25 LSB apart within 4 LSB of the d8 and of the d9 transition. Rows ``dc_weight_move`` and ``multiplexed_dc_weight_move`` hold the largest move within 0.25 LSB. Met (0 and 0.031 LSB). No set is a lone pair of channels astride a transition of d7, which can move the weights (M1).
    * - R5
      - Calibration noisier than the mismatch it corrects, and rounding to 10 bits costs 1.4 to 2 dB.
      - Serious
@@ -174,3 +174,8 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - Minor
      - A bit settles only at an accepted window of its own, and a bit with none has not settled.
      - ``tests/test_calibration.py``: a trace in which d10 closes no window reads unsettled, and one in which it closes windows settles at its own. Met. The row ``model_convergence`` is unmet, as R10 expects.
+   * - M1
+     - The datasheet overstated the calibration. DOUT loses SNDR while the weights move, two DC channels astride a d7 transition move the weights, and tones near multiples of f_s / 65535 bias the learned steps.
+     - Moderate
+     - Datasheet narrowed.
+     - Documents only.
