@@ -175,7 +175,7 @@ Figures come from ``signoff run signoff/anidi.toml`` in CI, where the converter 
      - A bit settles only at an accepted window of its own, and a bit with none has not settled.
      - ``tests/test_calibration.py``: a trace in which d10 closes no window reads unsettled, and one in which it closes windows settles at its own. Met. The row ``model_convergence`` is unmet, as R10 expects.
    * - M1
-     - The datasheet overstated the calibration. DOUT loses SNDR while the weights move, two DC channels astride a d7 transition move the weights, and tones near multiples of f_s / 65535 bias the learned steps.
+     - The datasheet overstated the calibration. Moving weights cost DOUT SNDR, two DC channels astride a d7 transition move weights, and tones near multiples of f_s / 65535 bias the learned steps.
      - Moderate
-     - Datasheet narrowed.
-     - Documents only.
+     - Datasheet narrowed, logic unchanged.
+     - No test. Open in the logic.
